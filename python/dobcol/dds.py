@@ -1,0 +1,35 @@
+"""Gain of the delta-difference sampling stage."""
+
+GAIN = 2.0
+
+
+def expected_output(reference, difference):
+    """dds_out for a reset level that lies difference above the sampled level: vref + 2(Vreset - Vaps)."""
+    return reference + GAIN * difference
+
+
+def dds_error(output, reference, difference):
+    """Relative error of a DDS output against its expected value."""
+    expected = expected_output(reference, difference)
+    if expected <= 0:
+        raise ValueError("expected DDS output is not positive")
+    return (output - expected) / expected
+
+
+def gain_error(differences, outputs):
+    """Signed relative gain error, against 2, of the difference with the largest error.
+
+    Each gain is taken from a difference against the output at zero difference, so an offset cancels.
+    """
+    if len(differences) != len(outputs) or len(differences) < 2:
+        raise ValueError("need matching differences and outputs, the first at zero difference")
+    base_difference, base_output = differences[0], outputs[0]
+    worst = None
+    for difference, output in zip(differences[1:], outputs[1:]):
+        span = difference - base_difference
+        if span <= 0:
+            raise ValueError("differences must rise from the first")
+        error = (output - base_output) / span / GAIN - 1
+        if worst is None or abs(error) > abs(worst):
+            worst = error
+    return worst

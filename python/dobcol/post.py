@@ -1,0 +1,268 @@
+"""Figures of the column benches, read from the raw files their decks write."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import events, raw, threshold, timing
+from .dds import dds_error
+
+
+class BenchError(RuntimeError):
+    """A run that cannot give a figure."""
+
+
+def wave(plot, name):
+    """A node voltage, saved either as v(name) or as a vector made with let."""
+    for key in (f"v({name})", name):
+        if key in plot:
+            return plot[key]
+    raise BenchError(f"the raw file has no vector for {name}")
+
+
+def rising_edges(plot, name, vdd):
+    return [instant for instant, direction in threshold.crossings(plot["time"], wave(plot, name), vdd / 2)
+            if direction > 0]
+
+
+def supply(plot):
+    vdd = float(np.median(wave(plot, "vdd")))
+    if vdd <= 0.5:
+        raise BenchError(f"supply reads {vdd:.3g} V")
+    return vdd
+
+
+def level(plot, name, instant, vdd):
+    value = events.sample(plot["time"], wave(plot, name), instant)
+    bit = events.logic_level(value, vdd)
+    if bit is None:
+        raise BenchError(f"{name} sits at {value:.3f} V, between logic levels, at {instant * 1e6:.2f} us")
+    return bit
+
+
+def row_starts(plot, vdd, prefix=""):
+    starts = rising_edges(plot, f"{prefix}rs", vdd)
+    if not starts:
+        raise BenchError(f"no active row found on {prefix}rs")
+    return starts
+
+
+def photodiode_steps(plot, starts, prefix=""):
+    """pd at the first comparison instant of each frame, and its change from the frame before."""
+    levels = [events.sample(plot["time"], wave(plot, f"{prefix}pd"), timing.at(start, timing.HIGH_STEP))
+              for start in starts]
+    return levels, [None] + [later - earlier for earlier, later in zip(levels, levels[1:])]
+
+
+def read_change(plot, start, vdd, prefix=""):
+    instant = timing.at(start, timing.EVENTS_READ)
+    said = events.read_outputs(level(plot, f"{prefix}event", instant, vdd),
+                               level(plot, f"{prefix}polarity", instant, vdd))
+    latches = events.Decision(level(plot, f"{prefix}c_plus", instant, vdd),
+                              level(plot, f"{prefix}c_minus", instant, vdd))
+    return said, latches
+
+
+def scene(plot, blanked):
+    """Frames of the whole-column scene that the column decodes wrongly."""
+    vdd = supply(plot)
+    starts = row_starts(plot, vdd)
+    if len(starts) <= blanked:
+        raise BenchError(f"only {len(starts)} frames ran, {blanked} of them blanked")
+    levels, steps = photodiode_steps(plot, starts)
+    wrong = set()
+    for frame, start in enumerate(starts):
+        read_at = timing.at(start, timing.DDS_READ)
+        if read_at > plot["time"][-1]:
+            raise BenchError(f"frame {frame} ends before its DDS output is read")
+        sampled = events.sample(plot["time"], wave(plot, "col_aps"), timing.at(start, timing.SAMPLE_END - 0.1))
+        reset = events.sample(plot["time"], wave(plot, "col_aps"), read_at)
+        output = events.sample(plot["time"], wave(plot, "dds_out"), read_at)
+        reference = events.sample(plot["time"], wave(plot, "vref"), read_at)
+        difference = reset - sampled
+        note = ""
+        if 0 <= difference <= 0.3:
+            error = dds_error(output, reference, difference)
+            note = f", DDS {output:.4f} V for {difference * 1e3:.1f} mV ({error * 100:+.2f}%)"
+            if abs(error) > 0.1:
+                wrong.add(frame)
+        else:
+            note = f", DDS {output:.4f} V for {difference * 1e3:.1f} mV (outside 0 to 0.3 V, not judged)"
+        if frame < blanked:
+            print(f"frame {frame}: pd {levels[frame]:.4f} V, blanked{note}")
+            continue
+        said, latches = read_change(plot, start, vdd)
+        step = steps[frame]
+        if abs(step) >= 0.14:
+            wanted = events.expected_change(step)
+        elif abs(step) <= 0.06:
+            wanted = events.NO_CHANGE
+        else:
+            wanted = None
+        if said != wanted:
+            wrong.add(frame)
+        print(f"frame {frame}: pd {levels[frame]:.4f} V, step {step * 1e3:+.1f} mV, expected "
+              f"{wanted or 'a step outside both classes'}, read {said} (C+ {latches.plus} C- {latches.minus})"
+              f"{note}")
+    return len(wrong)
+
+
+def steps_bench(plot, blanked, large, small):
+    """Missed 140 mV steps, flagged 60 mV steps and the longest decision time of a 140 mV step."""
+    vdd = supply(plot)
+    starts = row_starts(plot, vdd)
+    levels, steps = photodiode_steps(plot, starts)
+    missed = flagged = 0
+    counted_large = counted_small = 0
+    longest = 0.0
+    for frame in range(blanked, len(starts)):
+        start, step = starts[frame], steps[frame]
+        if timing.at(start, timing.EVENTS_READ) > plot["time"][-1]:
+            raise BenchError(f"frame {frame} ends before its events are read")
+        said, latches = read_change(plot, start, vdd)
+        if 0.14 <= abs(step) <= 0.2:
+            counted_large += 1
+            wanted = events.expected_change(step)
+            if said != wanted:
+                missed += 1
+                print(f"frame {frame}: step {step * 1e3:+.1f} mV read {said}, expected {wanted}: missed")
+                continue
+            target = 1 if wanted == events.DARKER else 0
+            for begin, end in ((timing.HIGH_STEP, timing.PLUS_STROBE_END),
+                               (timing.LOW_STEP, timing.MINUS_STROBE_END)):
+                settle = decision_time(plot, timing.at(start, begin), timing.at(start, end), target, vdd)
+                longest = max(longest, settle)
+                print(f"frame {frame}: step {step * 1e3:+.1f} mV read {said}, comparison from clock {begin} "
+                      f"settled after {settle * 1e6:.3f} us")
+        elif 0.02 <= abs(step) <= 0.06:
+            counted_small += 1
+            if said != events.NO_CHANGE:
+                flagged += 1
+            print(f"frame {frame}: step {step * 1e3:+.1f} mV read {said}"
+                  f"{', flagged' if said != events.NO_CHANGE else ''}")
+        else:
+            raise BenchError(f"frame {frame}: step {step * 1e3:+.1f} mV lies in neither class "
+                             "(140 to 200 mV or 20 to 60 mV)")
+    if (counted_large, counted_small) != (large, small):
+        raise BenchError(f"ran {counted_large} large and {counted_small} small steps, "
+                         f"the bench plans {large} and {small}")
+    return missed, flagged, longest
+
+
+def decision_time(plot, step_at, strobe_end, target, vdd):
+    """Time from a vcomp step until the latch input reaches its correct level and stays there."""
+    time = plot["time"]
+    values = wave(plot, "cmp_out")
+    window = (time >= step_at) & (time <= strobe_end)
+    inside = np.concatenate(([step_at], time[window], [strobe_end]))
+    levels = np.interp(inside, time, values)
+    correct = levels > vdd / 2 if target else levels < vdd / 2
+    if not correct[-1]:
+        raise BenchError(f"latch input wrong at the strobe ending {strobe_end * 1e6:.3f} us")
+    wrong = np.nonzero(~correct)[0]
+    if len(wrong) == 0:
+        return 0.0
+    last = wrong[-1]
+    crossing = threshold.crossings(inside[last:last + 2], levels[last:last + 2], vdd / 2)
+    instant = crossing[0][0] if crossing else inside[last + 1]
+    return instant - step_at
+
+
+def static_bench(plot, blanked, pixels):
+    """Events flagged by static pixels after the blanked frames, and the stored level's change a frame."""
+    vdd = supply(plot)
+    total = 0
+    droops = []
+    for pixel in pixels:
+        prefix = f"{pixel}_"
+        starts = row_starts(plot, vdd, prefix)
+        if len(starts) < blanked + 2:
+            raise BenchError(f"{pixel}: {len(starts)} frames ran, need {blanked + 2}")
+        levels, steps = photodiode_steps(plot, starts, prefix)
+        for frame in range(blanked, len(starts)):
+            if timing.at(starts[frame], timing.EVENTS_READ) > plot["time"][-1]:
+                raise BenchError(f"{pixel}: frame {frame} ends before its events are read")
+            said, latches = read_change(plot, starts[frame], vdd, prefix)
+            if said != events.NO_CHANGE:
+                total += 1
+            print(f"{pixel} frame {frame}: pd {levels[frame]:.4f} V, step {steps[frame] * 1e3:+.2f} mV, "
+                  f"read {said}")
+        stored = [events.sample(plot["time"], wave(plot, f"{prefix}vc"), timing.at(start, timing.HIGH_STEP - 1))
+                  for start in starts[blanked:]]
+        droop = min(later - earlier for earlier, later in zip(stored, stored[1:]))
+        droops.append(droop)
+        print(f"{pixel}: stored level moved {droop * 1e3:+.2f} mV a frame")
+    return total, min(droops)
+
+
+def threshold_bench(plot, ramps):
+    """Referred thresholds from ramped comparisons, by linear interpolation to the flip at +-dVreject."""
+    vdd = supply(plot)
+    starts = row_starts(plot, vdd)
+    levels, steps = photodiode_steps(plot, starts)
+    if len(starts) < ramps[-1] + 1:
+        raise BenchError(f"{len(starts)} frames ran, the ramps are in frames {ramps}")
+    rest = events.sample(plot["time"], wave(plot, "vcomp_rest"), starts[0])
+    offset = events.sample(plot["time"], wave(plot, "vcomp_hi"), starts[0]) - rest
+    if offset <= 0:
+        raise BenchError("vcomp_hi does not lie above vcomp_rest")
+    ramp_ends = rising_edges(plot, "az", vdd)
+    flips = []
+    for frame in ramps:
+        start = timing.at(starts[frame], timing.HIGH_STEP + 1)
+        end = min([edge for edge in ramp_ends if edge > start], default=None)
+        if end is None:
+            raise BenchError(f"frame {frame} has no auto-zero after its ramp")
+        try:
+            flips.append(threshold.flip_offset(plot["time"], wave(plot, "cmp_out"), wave(plot, "vcomp"), rest, vdd,
+                                               start, end))
+        except ValueError as error:
+            raise BenchError(f"frame {frame}: {error}") from error
+        print(f"frame {frame}: step {steps[frame] * 1e3:+.2f} mV, flip at vcomp offset {flips[-1] * 1e3:+.2f} mV")
+    try:
+        darker, brighter = threshold.interpolate_thresholds([steps[frame] for frame in ramps], flips, offset)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
+    return darker, brighter, offset
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["scene", "steps", "static", "threshold"])
+    parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR or here)")
+    parser.add_argument("--blanked", type=int, default=2)
+    parser.add_argument("--cases", default="5,4", help="planned 140 mV and 60 mV steps (steps bench)")
+    parser.add_argument("--pixels", default="dark,mid", help="static pixels (static bench)")
+    parser.add_argument("--ramps", default="2,3", help="frames with ramped comparisons (threshold bench)")
+    options = parser.parse_args(arguments)
+    path = Path(options.raw or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{options.bench}.raw")
+    try:
+        plot = raw.transient(path)
+        if options.bench == "scene":
+            print(f"errors = {scene(plot, options.blanked)}")
+        elif options.bench == "steps":
+            large, small = (int(count) for count in options.cases.split(","))
+            missed, flagged, longest = steps_bench(plot, options.blanked, large, small)
+            print(f"missed_140 = {missed}")
+            print(f"flagged_60 = {flagged}")
+            print(f"compare_us = {longest * 1e6:.4f}")
+        elif options.bench == "static":
+            count, droop = static_bench(plot, options.blanked, options.pixels.split(","))
+            print(f"events = {count}")
+            print(f"droop_mv = {droop * 1e3:.3f}")
+        else:
+            darker, brighter, offset = threshold_bench(plot, [int(frame) for frame in options.ramps.split(",")])
+            print(f"dvreject_mv = {offset * 1e3:.2f}")
+            print(f"dark_mv = {darker * 1e3:.3f}")
+            print(f"bright_mv = {brighter * 1e3:.3f}")
+    except (raw.RawError, BenchError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
