@@ -28,44 +28,50 @@ module sequencer #(
     output logic idle_rst_n
 );
 
-  // Clock positions within a row
-  localparam int SampleEnd = 38;
-  localparam int HighStep = 4;
-  localparam int LowStep = 17;
-  localparam int RestStep = 30;
-  localparam int PlusStrobe = 15;
-  localparam int MinusStrobe = 28;
-  localparam int ZeroStart = 31;
-  localparam int ZeroEnd = 37;
-  localparam int ResetStart = 39;
-  localparam int ResetEnd = 43;
+  localparam int ClockBits = $clog2(ROW_CLOCKS);
+  localparam int RowBits = $clog2(ROWS);
+  localparam int FrameBits = $clog2(BLANK_FRAMES + 2);
+  typedef logic [ClockBits-1:0] clock_t;
+  typedef logic [RowBits-1:0] row_t;
+  typedef logic [FrameBits-1:0] frame_t;
 
-  logic [$clog2(ROW_CLOCKS)-1:0] clock_count, next_clock;
-  logic [$clog2(ROWS)-1:0] row, next_row;
-  logic [$clog2(BLANK_FRAMES + 2)-1:0] frames_started, next_frames;
+  // Clock positions within a row
+  localparam clock_t LastClock = clock_t'(ROW_CLOCKS - 1);
+  localparam clock_t HighStep = clock_t'(4);
+  localparam clock_t PlusStrobe = clock_t'(14);
+  localparam clock_t LowStep = clock_t'(17);
+  localparam clock_t MinusStrobe = clock_t'(27);
+  localparam clock_t RestStep = clock_t'(30);
+  localparam clock_t ZeroStart = clock_t'(31);
+  localparam clock_t ZeroEnd = clock_t'(37);
+  localparam clock_t SampleEnd = clock_t'(38);
+  localparam clock_t ResetStart = clock_t'(39);
+  localparam clock_t ResetEnd = clock_t'(43);
+  localparam row_t LastRow = row_t'(ROWS - 1);
+  localparam row_t ActiveRow = row_t'(ACTIVE_ROW);
+  localparam row_t IdleRow = row_t'(IDLE_ROW);
+  localparam frame_t Unblanked = frame_t'(BLANK_FRAMES + 1);
+
+  clock_t clock_count, next_clock;
+  row_t row, next_row;
+  frame_t frames_started, next_frames;
 
   // Counters, one step ahead of the outputs. The first clock after reset starts frame 0 and counts it.
   always_comb begin
-    next_clock = clock_count;
+    next_clock = clock_count + 1'b1;
     next_row = row;
     next_frames = frames_started;
-    if (clock_count == ROW_CLOCKS - 1) begin
+    if (clock_count == LastClock) begin
       next_clock = '0;
-      if (row == ROWS - 1) begin
-        next_row = '0;
-        if (frames_started != BLANK_FRAMES + 1) next_frames = frames_started + 1'b1;
-      end else begin
-        next_row = row + 1'b1;
-      end
-    end else begin
-      next_clock = clock_count + 1'b1;
+      next_row = (row == LastRow) ? '0 : row + 1'b1;
+      if (row == LastRow && frames_started != Unblanked) next_frames = frames_started + 1'b1;
     end
   end
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      clock_count <= ROW_CLOCKS - 1;
-      row <= ROWS - 1;
+      clock_count <= LastClock;
+      row <= LastRow;
       frames_started <= '0;
     end else begin
       clock_count <= next_clock;
@@ -76,8 +82,8 @@ module sequencer #(
 
   // Registered line decode, so no line glitches
   logic active, idle;
-  assign active = (next_row == ACTIVE_ROW);
-  assign idle = (next_row == IDLE_ROW);
+  assign active = (next_row == ActiveRow);
+  assign idle = (next_row == IdleRow);
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -106,17 +112,14 @@ module sequencer #(
   end
 
   // The strobes are retimed to the falling clock edge, half a clock early, so that each latch has closed
-  // before the threshold step and precharge of the same clock edge reach the comparator output.
-  logic strobes_enabled;
-  assign strobes_enabled = (frames_started == BLANK_FRAMES + 1);
-
+  // before the threshold step and precharge of the same rising edge reach the comparator output.
   always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
       stb_p <= 1'b0;
       stb_m <= 1'b0;
     end else begin
-      stb_p <= strobes_enabled && clock_count >= PlusStrobe - 1 && clock_count < LowStep - 1;
-      stb_m <= strobes_enabled && clock_count >= MinusStrobe - 1 && clock_count < RestStep - 1;
+      stb_p <= frames_started == Unblanked && clock_count >= PlusStrobe && clock_count < LowStep - 1'b1;
+      stb_m <= frames_started == Unblanked && clock_count >= MinusStrobe && clock_count < RestStep - 1'b1;
     end
   end
 

@@ -209,16 +209,19 @@ def threshold_bench(plot, ramps):
     offset = events.sample(plot["time"], wave(plot, "vcomp_hi"), starts[0]) - rest
     if offset <= 0:
         raise BenchError("vcomp_hi does not lie above vcomp_rest")
-    ramp_ends = rising_edges(plot, "az", vdd)
+    zero_starts = rising_edges(plot, "az", vdd)
+    time, vcomp = plot["time"], wave(plot, "vcomp")
     flips = []
     for frame in ramps:
         start = timing.at(starts[frame], timing.HIGH_STEP + 1)
-        end = min([edge for edge in ramp_ends if edge > start], default=None)
-        if end is None:
+        zero = min([edge for edge in zero_starts if edge > start], default=None)
+        if zero is None:
             raise BenchError(f"frame {frame} has no auto-zero after its ramp")
+        # the ramp ends where vcomp peaks, before it returns to rest for the auto-zero
+        window = (time >= start) & (time <= zero)
+        end = float(time[window][np.argmax(vcomp[window])])
         try:
-            flips.append(threshold.flip_offset(plot["time"], wave(plot, "cmp_out"), wave(plot, "vcomp"), rest, vdd,
-                                               start, end))
+            flips.append(threshold.flip_offset(time, wave(plot, "cmp_out"), vcomp, rest, vdd, start, end))
         except ValueError as error:
             raise BenchError(f"frame {frame}: {error}") from error
         print(f"frame {frame}: step {steps[frame] * 1e3:+.2f} mV, flip at vcomp offset {flips[-1] * 1e3:+.2f} mV")

@@ -1,0 +1,117 @@
+DDS gain from differences of 0 to 0.3 V at col_aps
+
+.param tclk = {1/6e6}
+.param trow = {50*tclk}
+
+* supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* shared bias
+Ibn vdd vbn 0.5u
+XBn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ibp vbp vss 0.5u
+XBp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ibnc vdd vbnc 0.5u
+XBnc vbnc vbnc bnc_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBnc_drop bnc_mid vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Ibpc vbpc vss 0.5u
+XBpc vbpc vbpc bpc_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBpc_drop bpc_mid vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* s high for clocks 0 to 38 of every row
+Vs s_source 0 PULSE({vdd} 0 {38*tclk} 2n 2n {12*tclk-2n} {trow})
+Xs_buffer s_source vss vss vdd vdd s sky130_fd_sc_hd__buf_2
+
+* reference
+Vref vref_source 0 0.4
+Rref vref_source vref 10k
+Cref vref 0 1p
+
+* Pixel follower at its integrated level, then up by d at the reset (clock 39).
+* One row for each d: 0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3 V.
+Vbase aps_base 0 {vdd-1.2}
+Vstep aps_source aps_base PWL(0 0
++ {0*trow+39*tclk} 0     {0*trow+39*tclk+20n} 0     {1*trow} 0     {1*trow+20n} 0
++ {1*trow+39*tclk} 0     {1*trow+39*tclk+20n} 0.05  {2*trow} 0.05  {2*trow+20n} 0
++ {2*trow+39*tclk} 0     {2*trow+39*tclk+20n} 0.1   {3*trow} 0.1   {3*trow+20n} 0
++ {3*trow+39*tclk} 0     {3*trow+39*tclk+20n} 0.15  {4*trow} 0.15  {4*trow+20n} 0
++ {4*trow+39*tclk} 0     {4*trow+39*tclk+20n} 0.2   {5*trow} 0.2   {5*trow+20n} 0
++ {5*trow+39*tclk} 0     {5*trow+39*tclk+20n} 0.25  {6*trow} 0.25  {6*trow+20n} 0
++ {6*trow+39*tclk} 0     {6*trow+39*tclk+20n} 0.3   {7*trow} 0.3)
+* follower output resistance near 1/gm at 1.5 uA, column line estimate
+Raps aps_source col_aps 40k
+Ccolumn col_aps 0 1p
+
+Xdut vdd vss col_aps vref s dds_out vbn vbp vbnc vbpc dds
+
+* next stage
+Cload dds_out 0 1p
+
+.save v(col_aps) v(dds_out)
+
+.control
+tran 2n 58.4u
+let tclk = 1/6e6
+let trow = 50*tclk
+let aps_low = vector(7)
+let aps_high = vector(7)
+let out = vector(7)
+
+* sample each row just before s falls and at the read clock
+let k = 0
+while k < 7
+  let t_low = k*trow + 37.5*tclk
+  let t_read = k*trow + 49*tclk
+  let low = 1e9
+  let high = 1e9
+  let level = 1e9
+  meas tran low find v(col_aps) at=$&t_low
+  meas tran high find v(col_aps) at=$&t_read
+  meas tran level find v(dds_out) at=$&t_read
+  let aps_low[k] = low
+  let aps_high[k] = high
+  let out[k] = level
+  let k = k + 1
+end
+
+* a measure that found no sample leaves its 1e9 behind
+if vecmax(aps_low) + vecmax(aps_high) + vecmax(out) > 1e8
+  echo "Error: a row was not sampled"
+else
+
+  * gain of each difference against the 0 V row
+  let difference = aps_high - aps_low
+  let gain = vector(6)
+  let k = 1
+  while k < 7
+    let gain[k-1] = (out[k] - out[0]) / difference[k]
+    let k = k + 1
+  end
+  let error_pct = (gain/2 - 1) * 100
+  let worst = vecmax(error_pct)
+  if -vecmin(error_pct) > vecmax(error_pct)
+    let worst = vecmin(error_pct)
+  end
+
+  let out_zero = out[0]
+  let gain_050mv = gain[0]
+  let gain_100mv = gain[1]
+  let gain_150mv = gain[2]
+  let gain_200mv = gain[3]
+  let gain_250mv = gain[4]
+  let gain_300mv = gain[5]
+  let difference_max = difference[6]
+  echo "dds_out_zero_v = $&out_zero"
+  echo "difference_max_v = $&difference_max"
+  echo "gain_050mv = $&gain_050mv"
+  echo "gain_100mv = $&gain_100mv"
+  echo "gain_150mv = $&gain_150mv"
+  echo "gain_200mv = $&gain_200mv"
+  echo "gain_250mv = $&gain_250mv"
+  echo "gain_300mv = $&gain_300mv"
+  echo "gain_error_pct = $&worst"
+end
+.endc
+
+.end

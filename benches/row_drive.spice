@@ -1,0 +1,34 @@
+* Row drive for the short benches: the active row's lines once a frame, kit buffers into the column
+
+.param tclk = {1/6e6}
+.param frame = {frame_period}
+.param row_start = 20u
+
+* row timing, in clocks from row_start; frame 0 stores an unreset level and frames 0 and 1 are blanked
+vs_in s_in 0 pulse(0 {vdd} {row_start} 1n 1n {38*tclk} {frame})
+vhi_in cmp_hi_in 0 pulse(0 {vdd} {row_start + 4*tclk} 1n 1n {13*tclk} {frame})
+vlo_in cmp_lo_in 0 pulse(0 {vdd} {row_start + 17*tclk} 1n 1n {13*tclk} {frame})
+vpre_high pre_high 0 pulse(0 {vdd} {row_start + 4*tclk} 1n 1n {tclk} {frame})
+vpre_low pre_low 0 pulse(0 {vdd} {row_start + 17*tclk} 1n 1n {tclk} {frame})
+ven_in cmp_en_in 0 pulse(0 {vdd} {row_start + 4*tclk} 1n 1n {26*tclk} {frame})
+vstbp_in stb_p_in 0 pulse(0 {vdd} {row_start + 2*frame + 14.5*tclk} 1n 1n {2*tclk} {frame})
+vstbm_in stb_m_in 0 pulse(0 {vdd} {row_start + 2*frame + 27.5*tclk} 1n 1n {2*tclk} {frame})
+vlrst_in latch_rst_n_in 0 pwl(0 0 {row_start/2} 0 {row_start/2 + 1n} {vdd})
+vrs_in rs_in 0 pulse(0 {vdd} {row_start} 1n 1n {50*tclk} {frame})
+vaz_in az_in 0 pulse(0 {vdd} {row_start + 31*tclk} 1n 1n {6*tclk} {frame})
+vrst_in rst_n_in 0 pulse({vdd} 0 {row_start + 39*tclk} 1n 1n {4*tclk} {frame})
+vidle_in idle_rst_n_in 0 pulse({vdd} 0 {row_start + 89*tclk} 1n 1n {4*tclk} {frame})
+
+* kit buffers drive the column
+xbuf_s s_in vss vss vdd_drive vdd_drive s sky130_fd_sc_hd__buf_2
+xbuf_hi cmp_hi_in vss vss vdd_drive vdd_drive cmp_hi sky130_fd_sc_hd__buf_2
+xbuf_lo cmp_lo_in vss vss vdd_drive vdd_drive cmp_lo sky130_fd_sc_hd__buf_2
+xbuf_pre pre_high pre_low vss vss vdd_drive vdd_drive pre sky130_fd_sc_hd__or2_2
+xbuf_en cmp_en_in vss vss vdd_drive vdd_drive cmp_en sky130_fd_sc_hd__buf_2
+xbuf_stbp stb_p_in vss vss vdd_drive vdd_drive stb_p sky130_fd_sc_hd__buf_2
+xbuf_stbm stb_m_in vss vss vdd_drive vdd_drive stb_m sky130_fd_sc_hd__buf_2
+xbuf_lrst latch_rst_n_in vss vss vdd_drive vdd_drive latch_rst_n sky130_fd_sc_hd__buf_2
+xbuf_rs rs_in vss vss vdd_drive vdd_drive rs sky130_fd_sc_hd__buf_2
+xbuf_az az_in vss vss vdd_drive vdd_drive az sky130_fd_sc_hd__buf_2
+xbuf_rst rst_n_in vss vss vdd_drive vdd_drive rst_n sky130_fd_sc_hd__buf_2
+xbuf_idle idle_rst_n_in vss vss vdd_drive vdd_drive idle_rst_n sky130_fd_sc_hd__buf_4

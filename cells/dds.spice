@@ -1,0 +1,42 @@
+* Delta-difference sampling amplifier, non-inverting, gain 1 + C1/C2
+.subckt dds vdd vss col_aps vref s dds_out vbn vbp vbnc vbpc
+
+* sampling switches
+XSref inp s vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSfb inn s dds_out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Cin, C1, C2 from one 5 um x 5 um unit
+XCin inp col_aps sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=10 m=10
+XC1a inn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XC1b inn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XC2a inn dds_out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XC2b inn dds_out sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* estimated wire loads
+Cwire_inp inp vss 1f
+Cwire_inn inn vss 1f
+
+* tail, 6 units
+XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, gm/ID 14.7 at 0.15 uA/um, L 1 (tt)
+XMinp fold_diode inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMinn fold_out inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* top sources, 3 units each, gm/ID 10.3 at 0.25 uA/um, L 4 (tt)
+XMtop_diode top_diode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtop_out top_out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pMOS cascodes, gm/ID 15.3 at 0.25 uA/um, L 1 (tt)
+XMpc_diode mirror vbpc top_diode vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpc_out dds_out vbpc top_out vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* nMOS cascodes, gm/ID 20.7 at 0.25 uA/um, L 1 (tt)
+XMnc_diode mirror vbnc fold_diode vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnc_out dds_out vbnc fold_out vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wide-swing sink mirror, 6 units each, gm/ID 17.1 at 0.25 uA/um, L 4 (tt)
+XMsink_diode fold_diode mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink_out fold_out mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends dds

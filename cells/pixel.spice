@@ -1,0 +1,41 @@
+* change-detection pixel, one row of the column
+.subckt pixel vdd vss pd rst_n rs az vcomp col_aps col_cmp
+
+* Every kit device carries an explicit m=1. Without it ngspice does not pass an
+* instance multiplier (the 239 load pixels) down to the kit subcircuits.
+
+* photodiode, 5 um x 5 um
+xphotodiode vss pd sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20 m=1
+
+* reset and source follower
+xreset pd rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+xfollower vdd pd sf vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* lvt: nfet_01v8 Vth 0.79 V at L 0.15 (ss) leaves no drive at col_aps near 0.7 V
+xselect col_aps rs sf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+
+* coupling capacitors, vc on the top plates
+xcaps vc sf sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=1
+xccomp vc vcomp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=1
+
+* comparator input and access
+* Four separate 1 um devices, because the replica in comparator_stage is one of
+* them and a single 4 um device sits 12 mV lower at the same current density.
+* gm/ID 20.4 at 0.5 uA/um, L 0.5, gm/gds 146 (tt)
+xinput1 d vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xinput2 d vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xinput3 d vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xinput4 d vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xaccess col_cmp rs d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+
+* auto-zero T-switch
+xzero_gate vc az mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+xzero_drain mid az d vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+* A long, weak pull-up limits the charge it pushes through xzero_gate while az falls and both still conduct.
+xzero_pull mid az vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+
+* estimated wire loads, 15 um of column lines
+cwire_aps col_aps vss 1.5f
+cwire_cmp col_cmp vss 1.5f
+cwire_comp vcomp vss 1.5f
+cwire_coupling col_cmp vc 0.05f
+.ends pixel
