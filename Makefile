@@ -4,9 +4,15 @@ PYTHON ?= python3
 CONFIG := signoff/column.toml
 CORNER ?= tt
 
-.PHONY: all tables rtl test signoff scene lint clean
+.PHONY: all setup tables rtl test check signoff scene lint clean
 
 all: rtl
+
+setup: build/setup.done
+
+build/setup.done: pyproject.toml
+	$(PYTHON) -m pip install -q -e ".[test]"
+	mkdir -p build && touch $@
 
 tables:
 	$(PYTHON) tables/make_gmid.py
@@ -21,14 +27,18 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv tb/sequencer_cosim.sv
 lint:
 	verilator --lint-only -Wall rtl/sequencer.sv
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
+
+# The project's test command: the measurement tests, then the whole sign-off
+check: test rtl
+	signoff run $(CONFIG)
 
 signoff: rtl
 	signoff run $(CONFIG)
 
 # Whole column at one corner, with the decoded events and DDS outputs of every frame
-scene: rtl
+scene: setup rtl
 	signoff sim $(CONFIG) scene --corner $(CORNER)
 	@cat build/signoff/column.sim.scene/spec/scene/$(CORNER)/post.log 2>/dev/null || \
 		find build/signoff/column.sim.scene -name 'run.log' -exec tail -n 20 {} \;

@@ -8,16 +8,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * shared bias
-Ibn vdd vbn 0.5u
-XBn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ibp vbp vss 0.5u
-XBp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ibnc vdd vbnc 0.5u
-XBnc vbnc vbnc bnc_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBnc_drop bnc_mid vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Ibpc vbpc vss 0.5u
-XBpc vbpc vbpc bpc_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBpc_drop bpc_mid vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Ibias ibias 0 1u
+Xbias vdd vss ibias col_aps vbn vbp vbnc vbpc column_bias
 
 * s high for clocks 0 to 38 of every row
 Vs s_source 0 PULSE({vdd} 0 {38*tclk} 2n 2n {12*tclk-2n} {trow})
@@ -30,7 +22,7 @@ Cref vref 0 1p
 
 * Pixel follower at its integrated level, then up by d at the reset (clock 39).
 * One row for each d: 0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3 V.
-Vbase aps_base 0 {vdd-1.2}
+Vbase aps_base 0 {vdd-1.14}
 Vstep aps_source aps_base PWL(0 0
 + {0*trow+39*tclk} 0     {0*trow+39*tclk+20n} 0     {1*trow} 0     {1*trow+20n} 0
 + {1*trow+39*tclk} 0     {1*trow+39*tclk+20n} 0.05  {2*trow} 0.05  {2*trow+20n} 0
@@ -63,15 +55,15 @@ let k = 0
 while k < 7
   let t_low = k*trow + 37.5*tclk
   let t_read = k*trow + 49*tclk
-  let low = 1e9
-  let high = 1e9
-  let level = 1e9
-  meas tran low find v(col_aps) at=$&t_low
-  meas tran high find v(col_aps) at=$&t_read
-  meas tran level find v(dds_out) at=$&t_read
-  let aps_low[k] = low
-  let aps_high[k] = high
-  let out[k] = level
+  let aps_before_v = 1e9
+  let aps_after_v = 1e9
+  let out_read_v = 1e9
+  meas tran aps_before_v find v(col_aps) at=$&t_low
+  meas tran aps_after_v find v(col_aps) at=$&t_read
+  meas tran out_read_v find v(dds_out) at=$&t_read
+  let aps_low[k] = aps_before_v
+  let aps_high[k] = aps_after_v
+  let out[k] = out_read_v
   let k = k + 1
 end
 

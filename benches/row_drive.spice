@@ -18,6 +18,8 @@ vrs_in rs_in 0 pulse(0 {vdd} {row_start} 1n 1n {50*tclk} {frame})
 vaz_in az_in 0 pulse(0 {vdd} {row_start + 31*tclk} 1n 1n {6*tclk} {frame})
 vrst_in rst_n_in 0 pulse({vdd} 0 {row_start + 39*tclk} 1n 1n {4*tclk} {frame})
 vidle_in idle_rst_n_in 0 pulse({vdd} 0 {row_start + 89*tclk} 1n 1n {4*tclk} {frame})
+* every photodiode is held in reset for the first microsecond, so no operating point starts it below ground
+vpower_up power_up_n 0 pwl(0 0 1u 0 {1u + 1n} {vdd})
 
 * kit buffers drive the column
 xbuf_s s_in vss vss vdd_drive vdd_drive s sky130_fd_sc_hd__buf_2
@@ -30,5 +32,5 @@ xbuf_stbm stb_m_in vss vss vdd_drive vdd_drive stb_m sky130_fd_sc_hd__buf_2
 xbuf_lrst latch_rst_n_in vss vss vdd_drive vdd_drive latch_rst_n sky130_fd_sc_hd__buf_2
 xbuf_rs rs_in vss vss vdd_drive vdd_drive rs sky130_fd_sc_hd__buf_2
 xbuf_az az_in vss vss vdd_drive vdd_drive az sky130_fd_sc_hd__buf_2
-xbuf_rst rst_n_in vss vss vdd_drive vdd_drive rst_n sky130_fd_sc_hd__buf_2
-xbuf_idle idle_rst_n_in vss vss vdd_drive vdd_drive idle_rst_n sky130_fd_sc_hd__buf_4
+xbuf_rst rst_n_in power_up_n vss vss vdd_drive vdd_drive rst_n sky130_fd_sc_hd__and2_1
+xbuf_idle idle_rst_n_in power_up_n vss vss vdd_drive vdd_drive idle_rst_n sky130_fd_sc_hd__and2_4

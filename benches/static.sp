@@ -1,6 +1,6 @@
 Static scene, a dark and a mid-range pixel, two compared frames after two blanked ones
 .param frame_period = 2m
-.param cpd = 30f
+.param cpd = 22f
 .param drop_mid = 0.25
 
 .include benches/supplies.spice
@@ -21,7 +21,7 @@ ribias_mid ibias_mid 0 100meg
 * the dark pixel sees its own junction leakage alone
 iphoto pd_mid 0 {drop_mid*cpd/frame}
 
-.tran 10n {3*frame + row_start + 50*tclk}
+.tran 100n {3*frame + row_start + 50*tclk} 0 2u
 
 .control
 save v(vdd) v(rs) v(pd_dark) v(event_dark) v(polarity_dark) v(c_plus_dark) v(c_minus_dark) v(xdark.xpix.vc)

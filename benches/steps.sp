@@ -1,6 +1,6 @@
 Photodiode steps of 160 mV and 45 mV in both directions at two signal levels
 .param frame_period = 2m
-.param cpd = 30f
+.param cpd = 22f
 * integrated photodiode drop of each frame; frames 0 and 1 are blanked, frames 2 to 10 are judged
 .param drop0 = 0.10
 .param drop1 = 0.10
@@ -37,10 +37,28 @@ iphoto pd 0 pwl(0 {drop0*scale} {edge} {drop0*scale}
 + {edge + 8*frame + 1n} {drop9*scale} {edge + 9*frame} {drop9*scale}
 + {edge + 9*frame + 1n} {drop10*scale})
 
-.tran 10n {10*frame + row_start + 50*tclk}
+.tran 100n {10*frame + row_start + 50*tclk} 0 2u
+.csparam frame = {frame}
+.csparam row_start = {row_start}
+.csparam tclk = {tclk}
+.csparam scale = {scale}
+.csparam planned_step = {drop2 - drop1}
 
 .control
 save v(vdd) v(rs) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(xcol.cmp_out)
+
+* The photodiode capacitance moves with the corner, so a short run up to the first judged frame
+* measures the step that the first-guess scale gives, and the full run uses the corrected scale.
+let calibration_end = row_start + 2*frame + 50*tclk
+let first_compare = row_start + frame + 4*tclk
+let second_compare = first_compare + frame
+tran 100n $&calibration_end 0 2u
+meas tran level_first find v(pd) at=$&first_compare
+meas tran level_second find v(pd) at=$&second_compare
+let corrected = scale*planned_step/(level_first - level_second)
+echo "calibrated photocurrent scale $&corrected A/V, first guess $&scale A/V"
+alterparam scale = $&corrected
+reset
 run
 let cmp_out = v(xcol.cmp_out)
 write steps.raw v(vdd) v(rs) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) cmp_out

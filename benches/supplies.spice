@@ -1,6 +1,6 @@
 * Supplies, bias sink and reference levels of the column benches
 
-.param dvreject = 0.074
+.param dvreject = 0.084
 .param vcomp_level = 0.3
 .param vref_level = 0.4
 

@@ -1,7 +1,7 @@
 Column supply current over consecutive row times of an unchanged scene
 * every row time sequences the same pixel, so the column circuits switch as often as in the array
 .param frame_period = {50/6e6}
-.param cpd = 30f
+.param cpd = 22f
 .param drop_mid = 0.25
 
 .include benches/supplies.spice
@@ -13,7 +13,7 @@ xcol vdd vss ibias vref vcomp_rest vcomp_hi vcomp_lo pd pd_idle rst_n rs az idle
 cload_dds dds_out 0 1p
 iphoto pd 0 {drop_mid*cpd/2m}
 
-.tran 10n {row_start + 12*frame}
+.tran 100n {row_start + 12*frame} 0 2u
 .meas tran idd_avg avg i(vsupply) from={row_start + 4*frame} to={row_start + 12*frame}
 
 .control

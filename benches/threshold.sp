@@ -1,6 +1,6 @@
 Referred thresholds from slow vcomp ramps through two comparisons near plus and minus 100 mV
 .param frame_period = 2m
-.param cpd = 30f
+.param cpd = 22f
 .param tclk = {1/6e6}
 * each row holds a 400 mV ramp of vcomp at 0.5 mV/us, with the photocurrent off
 .param ramp = 800u
@@ -18,7 +18,7 @@ Referred thresholds from slow vcomp ramps through two comparisons near plus and 
 
 * the rest level carries the ramp: down by span at clock 2, up through 2 span from clock 5, back at its end
 vramp_down ramp_a rest_source pulse(0 {-span} {row_start + 2*tclk} 1n 1n {3*tclk + ramp} {period})
-vramp_up ramp_b ramp_a pulse(0 {2*span} {row_start + 5*tclk} {ramp} 1n 0 {period})
+vramp_up ramp_b ramp_a pulse(0 {2*span} {row_start + 5*tclk} {ramp} 1n 1n {period})
 rrest_ramp ramp_b vcomp_rest_ramped 500
 xcol vdd vss ibias vref vcomp_rest_ramped vcomp_hi vcomp_lo pd pd_idle rst_n rs az idle_rst_n
 + s cmp_hi cmp_lo pre cmp_en stb_p stb_m latch_rst_n dds_out event polarity c_plus c_minus column
@@ -34,6 +34,8 @@ vrs_in rs_in 0 pulse(0 {vdd} {row_start} 1n 1n {row_length} {period})
 vaz_in az_in 0 pulse(0 {vdd} {row_start + ramp + 31*tclk} 1n 1n {6*tclk} {period})
 vrst_in rst_n_in 0 pulse({vdd} 0 {row_start + ramp + 39*tclk} 1n 1n {4*tclk} {period})
 vidle_in idle_rst_n_in 0 pulse({vdd} 0 {row_start + row_length + 39*tclk} 1n 1n {4*tclk} {period})
+* every photodiode is held in reset for the first microsecond, so no operating point starts it below ground
+vpower_up power_up_n 0 pwl(0 0 1u 0 {1u + 1n} {vdd})
 
 xbuf_s s_in vss vss vdd_drive vdd_drive s sky130_fd_sc_hd__buf_2
 xbuf_hi cmp_lo_in vss vss vdd_drive vdd_drive cmp_hi sky130_fd_sc_hd__buf_2
@@ -45,8 +47,8 @@ xbuf_stbm cmp_lo_in vss vss vdd_drive vdd_drive stb_m sky130_fd_sc_hd__buf_2
 xbuf_lrst latch_rst_n_in vss vss vdd_drive vdd_drive latch_rst_n sky130_fd_sc_hd__buf_2
 xbuf_rs rs_in vss vss vdd_drive vdd_drive rs sky130_fd_sc_hd__buf_2
 xbuf_az az_in vss vss vdd_drive vdd_drive az sky130_fd_sc_hd__buf_2
-xbuf_rst rst_n_in vss vss vdd_drive vdd_drive rst_n sky130_fd_sc_hd__buf_2
-xbuf_idle idle_rst_n_in vss vss vdd_drive vdd_drive idle_rst_n sky130_fd_sc_hd__buf_4
+xbuf_rst rst_n_in power_up_n vss vss vdd_drive vdd_drive rst_n sky130_fd_sc_hd__and2_1
+xbuf_idle idle_rst_n_in power_up_n vss vss vdd_drive vdd_drive idle_rst_n sky130_fd_sc_hd__and2_4
 
 .include cells/column.spice
 
@@ -59,7 +61,7 @@ iphoto pd 0 pwl(0 {drop0*scale} {row_start} {drop0*scale} {row_start + 1n} 0 {on
 + {on + 2*period} 0
 + {on + 2*period + 1n} {drop3*scale} {row_start + 3*period} {drop3*scale} {row_start + 3*period + 1n} 0)
 
-.tran 10n {row_start + 3*period + row_length}
+.tran 100n {row_start + 3*period + row_length} 0 2u
 
 .control
 save v(vdd) v(rs) v(pd) v(az) v(vcomp_rest) v(vcomp_hi) v(xcol.vcomp) v(xcol.cmp_out)

@@ -33,20 +33,20 @@ rhigh_b high_source_b high_b 1k
 rlow_b low_source_b low_b 1k
 xdut_b vdd 0 rest_b high_b low_b cmp_hi_b cmp_lo_b vcomp_b threshold_switch
 xline_b vcomp_b 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33
-* estimated array load: 239 clamped followers, 50 fF each less the line
+* Estimated array load, 239 clamped followers at 50 fF less the line
 cclamped vcomp_b 0 10p
 
 .control
-save vcomp_a vcomp_b cmp_hi_a cmp_lo_a xdut_a.rest
+save vcomp_a vcomp_b cmp_hi_a cmp_lo_a xdut_a.rest rest_source_a high_source_a low_source_a
 tran 0.2n 6.5u 0 2n
 
 let clock = 1/6e6
 let t_hi = 4*clock
 let t_lo = 17*clock
 let t_rest = 30*clock
-let level_rest = 0.3
-let level_hi = 0.375
-let level_lo = 0.225
+let level_rest = v(rest_source_a)[0]
+let level_hi = v(high_source_a)[0]
+let level_lo = v(low_source_a)[0]
 
 * Error after each step
 let error_hi_a = abs(v(vcomp_a) - level_hi)

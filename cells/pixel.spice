@@ -8,7 +8,9 @@
 xphotodiode vss pd sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20 m=1
 
 * reset and source follower
-xreset pd rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+* L 0.5: off current 1.2 fA/um at ff against 2.6 nA/um at L 0.15, which would hold pd at vdd
+xreset pd rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+* gm/ID 17.7 at 1.4 uA/um, L 0.5 (tt)
 xfollower vdd pd sf vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 * lvt: nfet_01v8 Vth 0.79 V at L 0.15 (ss) leaves no drive at col_aps near 0.7 V
 xselect col_aps rs sf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
@@ -25,7 +27,9 @@ xinput1 d vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 xinput2 d vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xinput3 d vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xinput4 d vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xaccess col_cmp rs d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+* lvt at L 0.3: Vth 0.65 V at L 0.15 against 0.57 V at L 0.5 (ss), and a tenth of
+* the L 0.15 off current at ff, which 239 idle pixels would otherwise draw from col_cmp
+xaccess col_cmp rs d vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
 * auto-zero T-switch
 xzero_gate vc az mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1

@@ -7,6 +7,7 @@ module sequencer_cosim (
     output wire [11:0] lines
 );
 
+  // The clock runs inside the co-simulation, so ngspice sees events only when a line changes
   localparam real HalfPeriodNs = 1000.0 / 12.0;
 
   logic clk = 1'b0;

@@ -192,10 +192,10 @@ def static_bench(plot, blanked, pixels):
                   f"read {said}")
         stored = [events.sample(plot["time"], wave(plot, f"{prefix}vc"), timing.at(start, timing.HIGH_STEP - 1))
                   for start in starts[blanked:]]
-        droop = min(later - earlier for earlier, later in zip(stored, stored[1:]))
+        droop = max((later - earlier for earlier, later in zip(stored, stored[1:])), key=abs)
         droops.append(droop)
-        print(f"{pixel}: stored level moved {droop * 1e3:+.2f} mV a frame")
-    return total, min(droops)
+        print(f"{pixel}: vc moved {droop * 1e3:+.2f} mV between the same instants of consecutive frames")
+    return total, max(droops, key=abs)
 
 
 def threshold_bench(plot, ramps):
@@ -213,13 +213,13 @@ def threshold_bench(plot, ramps):
     time, vcomp = plot["time"], wave(plot, "vcomp")
     flips = []
     for frame in ramps:
-        start = timing.at(starts[frame], timing.HIGH_STEP + 1)
+        start = timing.at(starts[frame], timing.HIGH_STEP + 3)
         zero = min([edge for edge in zero_starts if edge > start], default=None)
         if zero is None:
             raise BenchError(f"frame {frame} has no auto-zero after its ramp")
-        # the ramp ends where vcomp peaks, before it returns to rest for the auto-zero
+        # the ramp ends where vcomp peaks, and the comparator is disabled on that same edge
         window = (time >= start) & (time <= zero)
-        end = float(time[window][np.argmax(vcomp[window])])
+        end = float(time[window][np.argmax(vcomp[window])]) - 2 * timing.CLOCK_S
         try:
             flips.append(threshold.flip_offset(time, wave(plot, "cmp_out"), vcomp, rest, vdd, start, end))
         except ValueError as error:
