@@ -53,12 +53,15 @@ cload_dds dds_out 0 1p
 iphoto pd 0 pwl(0 {i_base} {change1} {i_base} {change1 + 1n} {i_bright} {change2} {i_bright}
 + {change2 + 1n} {i_base})
 
-.tran 100n {5*frame + first_row + 50*tclk} 0 2u
+* The scene judges decisions and DDS outputs to 10%, so a looser tolerance than the short benches'
+* serves, and it saves a third of the run time of 960 sequenced rows.
+.option reltol=3e-3
+.tran 100n {4*frame + first_row + 50*tclk} 0 2u
 
 .control
-save v(vdd) v(rs) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(dds_out) v(vref) v(xcol.col_aps)
+save v(vdd) v(rs) v(stb_p) v(stb_m) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(dds_out) v(vref) v(xcol.col_aps)
 run
 let col_aps = v(xcol.col_aps)
-write scene.raw v(vdd) v(rs) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(dds_out) v(vref) col_aps
+write scene.raw v(vdd) v(rs) v(stb_p) v(stb_m) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(dds_out) v(vref) col_aps
 .endc
 .end

@@ -14,11 +14,13 @@ cload_dds dds_out 0 1p
 iphoto pd 0 {drop_mid*cpd/2m}
 
 .tran 100n {row_start + 12*frame} 0 2u
-.meas tran idd_avg avg i(vsupply) from={row_start + 4*frame} to={row_start + 12*frame}
+.csparam average_from = {row_start + 4*frame}
+.csparam average_to = {row_start + 12*frame}
 
 .control
 save v(vdd) i(vsupply)
 run
+meas tran idd_avg avg i(vsupply) from=$&average_from to=$&average_to
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
 .endc

@@ -38,8 +38,8 @@ or run that covers the finding in this project.
      - serious
      - Budgets of 0.8 pA (0.2 pA for the 8.17 ms frame), gmin = 1e-15 S in the configuration, and the
        model's droop taken from a hold run at each corner.
-     - The static bench at the fast corner (row static_fast_hot), which prints the stored level's change
-       a frame, and one recorded run of the static bench at both gmin settings.
+     - The static bench at the fast corner (row static_fast_hot), which prints the change of vc between
+       frames, and one recorded run of the static bench at both gmin settings (README, Results).
    * - R4
      - The kit junction of the photodiode leaks about 3.7 pA at 70 C, so a dark pixel falls about 0.3 V
        a frame, the whole DDS range at col_aps. The follower drops about 0.9 V at ss, 1.62 V and 0 C.
@@ -78,9 +78,8 @@ or run that covers the finding in this project.
      - serious
      - The sequencer blanks the latch strobes for two frames after reset, and the static and scene
        benches run one frame longer.
-     - The static bench at the fast corner, the scene bench, and a check of the sequencer's self-checking
-       bench that no strobe appears in the first two frames. That bench comes with the sequencer's
-       verification and is not written yet.
+     - The static bench at the fast corner (row static_fast_hot), and the scene bench, whose post script
+       counts a frame wrong when the co-simulated sequencer strobes a latch in either blanked frame.
    * - R9
      - As 239 separate instances the loads make about 2,100 devices, and five frames of full sequencing
        take 1 to 2.5 hours a corner.

@@ -39,6 +39,14 @@ def test_scene_dds_at_half_gain_counts_every_frame(capsys):
     assert "errors = 5" in capsys.readouterr().out
 
 
+def test_scene_strobe_in_blanked_frame_counts(capsys):
+    path = write_raw(case_path("scene_early_strobe.raw"), scene_waves(SCENE_STEPS, RIGHT, strobed_from=1).vectors)
+    assert run("scene", path) == 0
+    out = capsys.readouterr().out
+    assert "errors = 1" in out
+    assert "blanked frame 1" in out
+
+
 def test_scene_truncated_raw_fails(capsys):
     path = write_raw(case_path("scene_whole.raw"), scene_waves(SCENE_STEPS, RIGHT).vectors)
     cut = case_path("scene_cut.raw")

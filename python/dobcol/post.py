@@ -74,6 +74,13 @@ def scene(plot, blanked):
         raise BenchError(f"only {len(starts)} frames ran, {blanked} of them blanked")
     levels, steps = photodiode_steps(plot, starts)
     wrong = set()
+    # the sequencer must keep both strobes low until the third frame
+    for name in ("stb_p", "stb_m"):
+        for edge in rising_edges(plot, name, vdd):
+            frame = sum(1 for start in starts if start <= edge) - 1
+            if frame < blanked:
+                wrong.add(max(frame, 0))
+                print(f"{name} strobed at {edge * 1e6:.2f} us, inside blanked frame {max(frame, 0)}")
     for frame, start in enumerate(starts):
         read_at = timing.at(start, timing.DDS_READ)
         if read_at > plot["time"][-1]:

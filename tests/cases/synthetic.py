@@ -69,7 +69,7 @@ VDD = 1.8
 FRAME = 100e-6
 
 
-def scene_waves(steps_mv, decisions, dds_gain=2.0, frame=FRAME):
+def scene_waves(steps_mv, decisions, dds_gain=2.0, frame=FRAME, strobed_from=2):
     """A column that runs len(steps_mv) + 1 frames of one row each.
 
     steps_mv[k] is the photodiode step of frame k + 1, and decisions[k] the (C+, C-) pair it reports;
@@ -80,7 +80,8 @@ def scene_waves(steps_mv, decisions, dds_gain=2.0, frame=FRAME):
     waves.constant("v(vdd)", VDD)
     waves.constant("v(vref)", 0.4)
     waves.constant("v(pd)", 1.5)
-    for name in ("v(rs)", "v(event)", "v(polarity)", "v(c_plus)", "v(c_minus)", "v(dds_out)", "v(col_aps)"):
+    for name in ("v(rs)", "v(event)", "v(polarity)", "v(c_plus)", "v(c_minus)", "v(dds_out)", "v(col_aps)",
+                 "v(stb_p)", "v(stb_m)"):
         waves.constant(name, 0.0)
     level = 1.5
     for frame_index in range(frames):
@@ -95,6 +96,9 @@ def scene_waves(steps_mv, decisions, dds_gain=2.0, frame=FRAME):
         waves.set("v(col_aps)", timing.at(start, timing.RESET_START), start + frame, reset)
         waves.set("v(dds_out)", start, timing.at(start, timing.RESET_START), 0.4)
         waves.set("v(dds_out)", timing.at(start, timing.RESET_START), start + frame, 0.4 + dds_gain * (reset - aps))
+        if frame_index >= strobed_from:
+            waves.set("v(stb_p)", timing.at(start, 14.5), timing.at(start, timing.PLUS_STROBE_END), VDD)
+            waves.set("v(stb_m)", timing.at(start, 27.5), timing.at(start, timing.MINUS_STROBE_END), VDD)
         if frame_index >= 2:
             plus, minus = decisions[frame_index - 2]
             settle = timing.at(start, timing.MINUS_STROBE_END)

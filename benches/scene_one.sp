@@ -1,64 +1,0 @@
-Change-detection column scene with the co-simulated row sequencer
-.param frame_period = 2m
-.param tclk = {1/6e6}
-.param frame = {frame_period}
-* integrated photodiode drop of each frame, and the photodiode capacitance they are scaled with
-.param cpd = 26f
-.param drop_base = 0.15
-.param drop_bright = 0.35
-.param first_row = 7.5833u
-
-.include benches/supplies.spice
-
-* sequencer with its own 6 MHz clock, released from reset at 5 us; its first rising clock edge after that
-* starts row 0
-vrelease release 0 pwl(0 0 5u 0 5.001u {vdd})
-abridge_in [release] [release_d] bridge_in
-.model bridge_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
-asequencer [release_d] [s_d cmp_hi_d cmp_lo_d pre_d cmp_en_d stb_p_d stb_m_d latch_rst_n_d rs_d az_d rst_n_d
-+ idle_rst_n_d] sequencer
-* Every line reaches ngspice 2.5 us after the sequencer changes it, longer than the largest time step, so
-* d_cosim never has to cut a step that has passed a sequencer event (Icarus cannot step back in time).
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=2.5u
-abridge_out [s_d cmp_hi_d cmp_lo_d pre_d cmp_en_d stb_p_d stb_m_d latch_rst_n_d rs_d az_d rst_n_d idle_rst_n_d]
-+ [s_in cmp_hi_in cmp_lo_in pre_in cmp_en_in stb_p_in stb_m_in latch_rst_n_in rs_in az_in rst_n_in idle_rst_n_in]
-+ bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10n t_fall=10n
-
-* kit buffers drive the column
-xbuf_s s_in vss vss vdd_drive vdd_drive s sky130_fd_sc_hd__buf_1
-xbuf_hi cmp_hi_in vss vss vdd_drive vdd_drive cmp_hi sky130_fd_sc_hd__buf_1
-xbuf_lo cmp_lo_in vss vss vdd_drive vdd_drive cmp_lo sky130_fd_sc_hd__buf_1
-xbuf_pre pre_in vss vss vdd_drive vdd_drive pre sky130_fd_sc_hd__buf_1
-xbuf_en cmp_en_in vss vss vdd_drive vdd_drive cmp_en sky130_fd_sc_hd__buf_1
-xbuf_stbp stb_p_in vss vss vdd_drive vdd_drive stb_p sky130_fd_sc_hd__buf_1
-xbuf_stbm stb_m_in vss vss vdd_drive vdd_drive stb_m sky130_fd_sc_hd__buf_1
-xbuf_lrst latch_rst_n_in vss vss vdd_drive vdd_drive latch_rst_n sky130_fd_sc_hd__buf_1
-xbuf_rs rs_in vss vss vdd_drive vdd_drive rs sky130_fd_sc_hd__buf_1
-xbuf_az az_in vss vss vdd_drive vdd_drive az sky130_fd_sc_hd__buf_1
-xbuf_rst rst_n_in vss vss vdd_drive vdd_drive rst_n sky130_fd_sc_hd__buf_1
-xbuf_idle idle_rst_n_in vss vss vdd_drive vdd_drive idle_rst_n sky130_fd_sc_hd__buf_4
-
-.include cells/column.spice
-xcol vdd vss ibias vref vcomp_rest vcomp_hi vcomp_lo pd pd_idle rst_n rs az idle_rst_n
-+ s cmp_hi cmp_lo pre cmp_en stb_p stb_m latch_rst_n dds_out event polarity c_plus c_minus column
-cload_dds dds_out 0 1p
-
-* photocurrent, changed at the end of each frame's reset: two blanked frames at the base level,
-* then brighter by 200 mV, darker by 200 mV back to the base, and static
-.param i_base = {drop_base*cpd/frame}
-.param i_bright = {drop_bright*cpd/frame}
-.param change1 = {first_row + 43*tclk + frame}
-.param change2 = {change1 + frame}
-iphoto pd 0 pwl(0 {i_base} {change1} {i_base} {change1 + 1n} {i_bright} {change2} {i_bright}
-+ {change2 + 1n} {i_base})
-
-.tran 100n {frame + first_row + 50*tclk} 0 2u
-
-.control
-save v(vdd) v(rs) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(dds_out) v(vref) v(xcol.col_aps)
-run
-let col_aps = v(xcol.col_aps)
-write scene.raw v(vdd) v(rs) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(dds_out) v(vref) col_aps
-.endc
-.end

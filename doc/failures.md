@@ -40,3 +40,71 @@ output over the three corners, with the folding nodes near 0.24 V.
 The DDS stability bench set the floating OTA inputs of the hold phase with `.nodeset` only, and leakage
 pulled them to 0.06 V, so the loop gain was taken far from the operating point. The bench now sets their
 DC through very large inductors, at the levels of a 0.3 V difference.
+
+## Load pixels not multiplied
+
+The 239 load pixels are one instance with m = 239, but ngspice passes an instance multiplier down only
+to kit subcircuits whose own lines carry a literal `m`, so the loads counted as one pixel. Every kit device
+line in the cells now carries `m=1`.
+
+## Replica offset from binning
+
+The trip replica in comparator_stage sat 11.5 mV away from the pixel at the same current density, because
+a single 4 um device and a 1 um device fall in different model bins. M4 is now four 1 um devices, and the
+replica is one of them at a quarter of the current.
+
+## C+ always latched 0
+
+With the row timing as first written, pre rose on the edge that closed the C+ latch and broke its hold
+time, so C+ always stored 0. The strobes now close half a clock early (see the first entry).
+
+## Photodiode never integrated at ff
+
+The reset pMOS at L = 0.15 um leaks 2.6 nA/um at ff and 70 C, which held pd at vdd. It is now L = 0.5 um
+(1.2 fA/um).
+
+## Trip offset from the access switches
+
+The trip offset was -1.4 mV at ss, because the narrow replica access switch dropped 5.1 mV against the
+pixel's 3.3 mV. The replica now has four copies of the pixel access switch in series. At ff it was
++1.85 mV, because the idle pixels' low-Vt L = 0.15 um access switches leaked 95 nA and moved the auto-zero
+level. The access switch is now low-Vt w=4 l=0.3 (15 nA for all 239).
+
+## Fixed photocurrents missed the step classes
+
+With fixed photocurrents the steps came out at 122 mV at ss, because the photodiode capacitance moves with
+the corner, and scaling at ff gave a negative photocurrent. The steps bench now runs a short calibration
+up to its first judged frame and scales the photocurrents to the planned steps before the full run.
+
+## Sequencer and ngspice out of step
+
+The first scene runs printed hundreds of "time reversal" errors from the Icarus shim. d_cosim cannot undo a
+co-simulation step, and whenever a sequencer event fell inside an analog step it cut that step, after which
+a rejected retry could land before the event. A clock from ngspice removed the errors but put two
+breakpoints into every 167 ns clock period and ran six times slower. The clock now runs inside the
+co-simulation, and d_cosim's output delay is 2.5 us, longer than the largest time step, so no step is ever
+cut. Every line reaches the column 2.5 us after the sequencer changes it, which shifts the whole row and
+changes no interval within it.
+
+## Photodiode below ground at the operating point
+
+The short benches start with the photocurrent flowing, so the operating point put pd at about -0.12 V with
+its junction forward biased. The threshold bench then needed 19 Newton iterations a time point and did not
+finish a sample in 14 minutes. Every short bench now holds the photodiodes in reset for the first
+microsecond, and a threshold sample takes about 20 s.
+
+## A holding latch settled at its metastable point
+
+At ff and 70 C the static bench flagged an unchanged mid-range pixel as brighter. The C+ latch had stored
+1 correctly, but between strobes, at a long idle time step, its storage node moved from 1.98 V to 0.91 V
+with no input change and later fell to 0. The trapezoidal rule rang on the latch nodes at those steps and
+the solution settled on the latch's metastable point, so this was the simulator and not the latch. The
+configuration now uses Gear integration, and the static bench at ff shows no event.
+
+## Scene bench over its time budget
+
+One frame of the scene bench, 240 rows of full sequencing, takes about 4.5 minutes at one corner on this
+machine, so the five frames take well over the 6 minutes planned for the whole bench. Each row time has
+eleven edges of the column lines, and each edge costs 15 to 20 time steps while the step grows back from a
+few picoseconds. Slower edges from the bridges, kit buffers with fewer devices and a larger maximum step
+gained about 20%. The time is recorded in the README, and the budget stays unmet.
