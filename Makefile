@@ -6,7 +6,7 @@ CORNER ?= tt
 
 .PHONY: all setup tables rtl test check signoff scene lint clean
 
-all: rtl
+all: rtl tables
 
 setup: build/setup.done
 

@@ -4,8 +4,8 @@ Change-detection column scene with the co-simulated row sequencer
 .param frame = {frame_period}
 * integrated photodiode drop of each frame, and the photodiode capacitance they are scaled with
 .param cpd = 22f
-.param drop_base = 0.15
-.param drop_bright = 0.35
+.param drop_base = 0.12
+.param drop_bright = 0.32
 .param first_row = 7.5833u
 
 .include benches/supplies.spice
