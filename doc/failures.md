@@ -93,13 +93,16 @@ its junction forward biased. The threshold bench then needed 19 Newton iteration
 finish a sample in 14 minutes. Every short bench now holds the photodiodes in reset for the first
 microsecond, and a threshold sample takes about 20 s.
 
-## A holding latch settled at its metastable point
+## Kit latches lost their state between strobes
 
-At ff and 70 C the static bench flagged an unchanged mid-range pixel as brighter. The C+ latch had stored
-1 correctly, but between strobes, at a long idle time step, its storage node moved from 1.98 V to 0.91 V
-with no input change and later fell to 0. The trapezoidal rule rang on the latch nodes at those steps and
-the solution settled on the latch's metastable point, so this was the simulator and not the latch. The
-configuration now uses Gear integration, and the static bench at ff shows no event.
+At ff and 70 C the static bench flagged an unchanged mid-range pixel as brighter, and the first full
+sign-off run missed a 140 mV step and flagged a 45 mV one at tt. In each case a latch had stored the right
+value at its strobe and then changed with no strobe, either settling at its metastable point at a long
+idle time step or falling from 1.98 V to 0 at the edge that closed it. A lone dlrtp_1 at ff, held at 1
+while D fell, showed the same fall. The kit cells' inner nodes carry no junction capacitance and hold less
+charge than ngspice's default chgtol of 1e-14 C, so the time-step control ignored their truncation error.
+Gear integration only moved the failures. With chgtol = 1e-16 C in the configuration the lone latch holds
+with either method, and the static and steps benches decode every frame.
 
 ## Scene bench over its time budget
 
