@@ -23,7 +23,8 @@ asequencer [release_d] [s_d cmp_hi_d cmp_lo_d pre_d cmp_en_d stb_p_d stb_m_d lat
 abridge_out [s_d cmp_hi_d cmp_lo_d pre_d cmp_en_d stb_p_d stb_m_d latch_rst_n_d rs_d az_d rst_n_d idle_rst_n_d]
 + [s_in cmp_hi_in cmp_lo_in pre_in cmp_en_in stb_p_in stb_m_in latch_rst_n_in rs_in az_in rst_n_in idle_rst_n_in]
 + bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10n t_fall=10n
+* Lines start low until the sequencer first drives them, which holds both photodiodes in reset.
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=10n t_fall=10n
 
 * kit buffers drive the column
 xbuf_s s_in vss vss vdd_drive vdd_drive s sky130_fd_sc_hd__buf_1

@@ -2,7 +2,7 @@ threshold switch settling on vcomp over one row
 
 .param clock = {1/6e6}
 .param rest_level = 0.3
-.param step = 0.075
+.param step = 0.084
 
 vsupply vdd 0 {vdd}
 
