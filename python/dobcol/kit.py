@@ -47,6 +47,6 @@ def header(corner):
         f".include {models}/rescap/{setting['rescap']}__lin.spice",
         f".temp {setting['temp']}",
         f".param vdd={setting['vdd']}",
-        ".option gmin=1e-15",
+        ".option gmin=1e-15 chgtol=1e-16",
     ]
     return "\n".join(lines) + "\n"

@@ -96,7 +96,7 @@ microsecond, and a threshold sample takes about 20 s.
 ## Kit latches lost their state between strobes
 
 At ff and 70 C the static bench flagged an unchanged mid-range pixel as brighter, and the first full
-sign-off run missed a 140 mV step and flagged a 45 mV one at tt. In each case a latch had stored the right
+sign-off run, which used Gear integration against that, missed a 140 mV step and flagged a 45 mV one at tt. In each case a latch had stored the right
 value at its strobe and then changed with no strobe, either settling at its metastable point at a long
 idle time step or falling from 1.98 V to 0 at the edge that closed it. A lone dlrtp_1 at ff, held at 1
 while D fell, showed the same fall. The kit cells' inner nodes carry no junction capacitance and hold less
@@ -106,8 +106,18 @@ with either method, and the static and steps benches decode every frame.
 
 ## Scene bench over its time budget
 
-One frame of the scene bench, 240 rows of full sequencing, takes about 4.5 minutes at one corner on this
-machine, so the five frames take well over the 6 minutes planned for the whole bench. Each row time has
-eleven edges of the column lines, and each edge costs 15 to 20 time steps while the step grows back from a
-few picoseconds. Slower edges from the bridges, kit buffers with fewer devices and a larger maximum step
-gained about 20%. The time is recorded in the README, and the budget stays unmet.
+The first scene run stopped at its 20-minute limit. One frame, 240 rows of full sequencing, had taken
+about 4.5 minutes at one corner, and each row time has eleven edges of the column lines, each costing 15 to
+20 time steps while the step grows back from a few picoseconds. The bench now stops right after the row
+that reads the static frame (four frames and one row instead of five frames), uses kit buffers with fewer
+devices and slower bridge edges, and sets reltol to 3e-3 in its own deck, because it judges only decisions
+and DDS outputs to 10%. It still takes 22 to 26 minutes a corner in CI, over the 6 minutes planned for it, and its
+limit is 40 minutes. The time is recorded in the README, and the budget stays unmet.
+
+## Strobe glitch at power-up in the scene
+
+The first full sign-off run counted one wrong frame at every corner although every frame was decoded
+correctly. The bridges between the co-simulated sequencer and the kit buffers held their outputs at half
+the supply until the sequencer first drove them, 2.5 us into the run, and the latch strobes crossed
+mid-rail on the way down. The bridges now hold an undriven line low, which also keeps both photodiodes in
+reset until the sequencer takes over.
