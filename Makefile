@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIG := signoff/column.toml
 CORNER ?= tt
 
-.PHONY: all setup tables rtl test check signoff scene lint clean
+.PHONY: all setup tables rtl layout test check signoff crossings scene lint clean
 
-all: rtl tables
+all: rtl tables layout
 
 setup: build/setup.done
 
@@ -24,18 +24,42 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv tb/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv tb/sequencer_cosim.sv
 
+# Every block script writes build/gds/CELL.gds; devices.py and picture.py are helpers, not cells
+LAYOUT_SCRIPTS := $(filter-out layout/devices.py layout/picture.py,$(wildcard layout/*.py))
+
+layout: setup
+	mkdir -p build/gds
+	set -e; for script in $(LAYOUT_SCRIPTS); do $(PYTHON) $$script build/gds; done
+
 lint:
 	verilator --lint-only -Wall rtl/sequencer.sv
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# The project's test command: the measurement tests, then the whole sign-off
-check: test rtl
-	signoff run $(CONFIG)
+# Every configuration in signoff/: the column (kind models) and one for each drawn cell (kind analog)
+CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-signoff: rtl
-	signoff run $(CONFIG)
+# The project's test command: the measurement tests, then the whole sign-off
+check: test signoff
+
+# The drawn cells' configurations run beside the column's, which sets the time. Each log is printed
+# whole once all have finished, and any verdict other than PASS or OPEN fails the target.
+signoff: rtl layout
+	mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; echo; \
+	done; \
+	exit $$status
+
+# Each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md)
+crossings: rtl layout
+	signoff run crossings/column.toml
 
 # Whole column at one corner, with the decoded events and DDS outputs of every frame
 scene: setup rtl

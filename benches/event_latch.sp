@@ -42,9 +42,9 @@ let high = 0.9*vdd_level
 let low = 0.1*vdd_level
 
 * Expected values for rows 0 to 3 and after the reset in row 4
-compose expect_plus values 1 0 1 0 0
+compose expect_plus values 1 0 1 0 1
 compose expect_minus values 1 0 0 1 0
-compose expect_event values 1 1 0 0 1
+compose expect_event values 1 1 0 0 0
 compose expect_polarity values 0 1 1 1 1
 compose sample_clock values 45 95 145 195 212
 

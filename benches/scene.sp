@@ -60,9 +60,9 @@ iphoto pd 0 pwl(0 {i_base} {change1} {i_base} {change1 + 1n} {i_bright} {change2
 .tran 100n {4*frame + first_row + 50*tclk} 0 2u
 
 .control
-save v(vdd) v(rs) v(stb_p) v(stb_m) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(dds_out) v(vref) v(xcol.col_aps)
+save v(vdd) v(rs) v(stb_p) v(stb_m) v(latch_rst_n) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(dds_out) v(vref) v(xcol.col_aps)
 run
 let col_aps = v(xcol.col_aps)
-write scene.raw v(vdd) v(rs) v(stb_p) v(stb_m) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(dds_out) v(vref) col_aps
+write scene.raw v(vdd) v(rs) v(stb_p) v(stb_m) v(latch_rst_n) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(dds_out) v(vref) col_aps
 .endc
 .end

@@ -1,4 +1,6 @@
-Loop stability of the column's feedback amplifiers: DDS in both phases, comparator auto-zero
+* Loop stability of the column's feedback amplifiers: DDS in both phases, comparator auto-zero (body)
+* dobcol.stability defines pixel_loop_break from the pixel that signoff hands over, with the
+* auto-zero switch's vc terminal on a port of its own (vc_return).
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -49,32 +51,9 @@ Lhold_inn hold_inn_dc xhold.inn 1e12
 vpd_source pd_in 0 {pd_level}
 vcomp_source vcomp_in 0 {vcomp_rest} ac 0
 
-* The probed pixel is a copy of the pixel cell with vc split between the T-switch
-* (return side) and the capacitors and input devices (forward side), because the
-* loop does not pass any port of the cell. The second column holds the cell
-* itself, and both columns are compared in a closed-loop run below.
-.subckt pixel_loop_break vdd vss pd rst_n rs az vcomp col_aps col_cmp vc_return vc
-xphotodiode vss pd sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20 m=1
-xreset pd rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-xfollower vdd pd sf vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xselect col_aps rs sf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xcaps vc sf sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=1
-xccomp vc vcomp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=1
-xinput1 d vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xinput2 d vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xinput3 d vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xinput4 d vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xaccess col_cmp rs d vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xzero_gate vc_return az mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-xzero_drain mid az d vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-xzero_pull mid az vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-cwire_aps col_aps vss 1.5f
-cwire_cmp col_cmp vss 1.5f
-cwire_comp vcomp vss 1.5f
-cwire_coupling col_cmp vc 0.05f
-.ends pixel_loop_break
-
-* probed column
+* The loop does not pass any port of the pixel, so the probed column holds the loop-break copy, cut
+* between the auto-zero switch (return side) and vc with its capacitors and input devices (forward
+* side). The reference column holds the pixel itself, and both are compared in a closed-loop run.
 rpd_probe pd_in pd_probe 1meg
 rcomp_probe vcomp_in vcomp_probe 1k
 xprobed vdd 0 pd_probe vdd vdd vdd vcomp_probe aps_probe cmp_probe vc_return vc_forward pixel_loop_break
@@ -86,8 +65,7 @@ ibias_probe ibias_probe 0 1u
 xbias_probe vdd 0 ibias_probe aps_probe vbn_probe vbp_probe vbnc_probe vbpc_probe column_bias
 xload_probe vdd 0 cmp_probe vbp_probe vbpc_probe comparator_load
 xstage_probe vdd 0 cmp_probe 0 0 vbp_probe vbpc_probe vbn_probe out_probe comparator_stage
-xlatch_plus_probe out_probe 0 vdd 0 0 vdd vdd q_plus_probe sky130_fd_sc_hd__dlrtp_1
-xlatch_minus_probe out_probe 0 vdd 0 0 vdd vdd q_minus_probe sky130_fd_sc_hd__dlrtp_1
+xlatch_probe vdd 0 out_probe 0 0 vdd q_plus_probe q_minus_probe event_probe polarity_probe event_latch
 
 * reference column with the pixel cell
 rpd_cell pd_in pd_cell 1meg
@@ -99,8 +77,7 @@ ibias_cell ibias_cell 0 1u
 xbias_cell vdd 0 ibias_cell aps_cell vbn_cell vbp_cell vbnc_cell vbpc_cell column_bias
 xload_cell vdd 0 cmp_cell vbp_cell vbpc_cell comparator_load
 xstage_cell vdd 0 cmp_cell 0 0 vbp_cell vbpc_cell vbn_cell out_cell comparator_stage
-xlatch_plus_cell out_cell 0 vdd 0 0 vdd vdd q_plus_cell sky130_fd_sc_hd__dlrtp_1
-xlatch_minus_cell out_cell 0 vdd 0 0 vdd vdd q_minus_cell sky130_fd_sc_hd__dlrtp_1
+xlatch_cell vdd 0 out_cell 0 0 vdd q_plus_cell q_minus_cell event_cell polarity_cell event_latch
 
 * The idle gates float in the auto-zero phase, so they are held near a trip level
 * through 1 TOhm to give the operating point something to solve for.
@@ -109,7 +86,7 @@ ridle_gate_probe idle_gate xidle_probe.vc 1e12
 ridle_gate_cell idle_gate xidle_cell.vc 1e12
 
 .control
-* auto-zero loop first, so its injections are the plots ac1 to ac3
+* auto-zero loop first, so its injections are the plots ac2 and ac3
 
 * closed loop, vcomp to col_cmp, in both columns
 alter vcomp_source acmag=1
@@ -189,5 +166,3 @@ else
   echo "dds_phase_margin_deg = $&dds_phase_margin_deg"
 end
 .endc
-
-.end

@@ -24,24 +24,26 @@ iphoto pd_mid 0 {drop_mid*cpd/frame}
 .tran 100n {3*frame + row_start + 50*tclk} 0 2u
 
 .control
-save v(vdd) v(rs) v(pd_dark) v(event_dark) v(polarity_dark) v(c_plus_dark) v(c_minus_dark) v(xdark.xpix.vc)
-+ v(pd_mid) v(event_mid) v(polarity_mid) v(c_plus_mid) v(c_minus_mid) v(xmid.xpix.vc)
+save v(vdd) v(rs) v(stb_p) v(stb_m) v(latch_rst_n)
++ v(pd_dark) v(event_dark) v(polarity_dark) v(c_plus_dark) v(c_minus_dark) v(xdark.xpix.vc) v(xdark.col_aps)
++ v(pd_mid) v(event_mid) v(polarity_mid) v(c_plus_mid) v(c_minus_mid) v(xmid.xpix.vc) v(xmid.col_aps)
 run
-let dark_rs = v(rs)
-let mid_rs = v(rs)
-let dark_pd = v(pd_dark)
-let mid_pd = v(pd_mid)
-let dark_event = v(event_dark)
-let mid_event = v(event_mid)
-let dark_polarity = v(polarity_dark)
-let mid_polarity = v(polarity_mid)
-let dark_c_plus = v(c_plus_dark)
-let mid_c_plus = v(c_plus_mid)
-let dark_c_minus = v(c_minus_dark)
-let mid_c_minus = v(c_minus_mid)
-let dark_vc = v(xdark.xpix.vc)
-let mid_vc = v(xmid.xpix.vc)
-write static.raw v(vdd) dark_rs mid_rs dark_pd mid_pd dark_event mid_event dark_polarity mid_polarity
-+ dark_c_plus mid_c_plus dark_c_minus mid_c_minus dark_vc mid_vc
+* both columns share the row lines, so each gets its own copy under its prefix
+foreach line rs stb_p stb_m latch_rst_n
+  let dark_{$line} = v({$line})
+  let mid_{$line} = v({$line})
+end
+foreach pixel dark mid
+  let {$pixel}_pd = v(pd_{$pixel})
+  let {$pixel}_event = v(event_{$pixel})
+  let {$pixel}_polarity = v(polarity_{$pixel})
+  let {$pixel}_c_plus = v(c_plus_{$pixel})
+  let {$pixel}_c_minus = v(c_minus_{$pixel})
+  let {$pixel}_vc = v(x{$pixel}.xpix.vc)
+  let {$pixel}_col_aps = v(x{$pixel}.col_aps)
+end
+write static.raw v(vdd) dark_rs mid_rs dark_stb_p mid_stb_p dark_stb_m mid_stb_m dark_latch_rst_n mid_latch_rst_n
++ dark_pd mid_pd dark_event mid_event dark_polarity mid_polarity dark_c_plus mid_c_plus dark_c_minus mid_c_minus
++ dark_vc mid_vc dark_col_aps mid_col_aps
 .endc
 .end

@@ -87,3 +87,106 @@ or run that covers the finding in this project.
      - The loads are one pixel instance with m = 239, one frame is timed before the rest, and planted
        faults aim at short benches.
      - The scene bench's run time, recorded in the README beside the CI time.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed on its netlists, benches and waveforms by a reviewer who had only the
+specification, the plan and the repository. Its findings are R10 to R17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The steps bench ran steps of 155 to 160 mV and 44 to 45 mV and accepted anything from 140 to
+       200 mV and 20 to 60 mV, so any threshold between about 46 and 155 mV passed it.
+     - serious
+     - The steps bench is a command bench that sets each frame's photocurrent from a first run, so
+       the realised steps are 140 to 143 mV and 57 to 60 mV in both directions at two signal levels.
+       A step outside its window stops the run with an error.
+     - The steps bench (rows detect_140, reject_60, compare_time) and its tests of the windows and
+       of the photocurrent correction.
+   * - R11
+     - The kit latch resets to 0, and C+ C- = 0 0 is the brighter code, so every pixel read brighter
+       from reset until the first strobe of the third frame.
+     - serious
+     - C+ is a latch with both outputs (dlrbp) that stores the inverted comparator output and is read
+       from Q_N, so a reset leaves C+ C- = 1 0, the no-change code.
+     - The scene bench, which counts a blanked frame wrong when event reads 1 in it, the event_latch
+       block row (decode of the reset state) and the same check in the steps and static benches.
+   * - R12
+     - Closed kit latches changed state in simulation at a long time step, with their gate low.
+     - serious
+     - Every post script that reads the latches counts a change of C+ or C- with its strobe low as
+       an error. The cause and the cure are in the design failure notes.
+     - The scene, steps, static and threshold benches at every corner, and the crossing runs.
+   * - R13
+     - The one-clock precharge left col_cmp 300 mV short of the replica level from a low start, and
+       the threshold bench measured the static trip point, which differed from the applied threshold
+       by up to 11 mV.
+     - serious
+     - The replica carries 4 uA (twice the pixel at the same density) and the precharge switch is
+       2 um wide. The threshold bench finds the applied thresholds by bisection over real
+       comparisons at the row timing, to 1 mV, at every corner.
+     - The precharge bench (row precharge_settling, not met, in signoff/pending) and the threshold
+       bench (rows threshold_sigma_dark and threshold_sigma_bright) with its search tests.
+   * - R14
+     - Over the 8.17 ms frame at 70 C a dark pixel falls below the follower's range, so the stretch
+       row was met by a pixel that could not see.
+     - serious
+     - The static bench judges a frame only while col_aps lies above the sink's compliance (0.25 V)
+       at both comparisons, and a run with no frame in range fails.
+     - Rows static_fast_hot and static_long_hot, and the static bench's tests of the range check.
+   * - R15
+     - With a strong signal at ff, 1.62 V and 70 C, col_aps fell below the sink's compliance and the
+       darker threshold rose to about 123 mV.
+     - serious
+     - The steps bench takes its signal levels from the dark level of each corner, 50 mV and 133 mV
+       below it, and the datasheet states this signal range for the low supply when hot.
+     - Rows detect_140_low_supply and reject_60_low_supply (steps at ff with vdd = 1.62 V).
+   * - R16
+     - A supply step from 1.62 V to 1.98 V moves the hard reset level, so every static pixel reads
+       darker once.
+     - mode change
+     - Stated in the datasheet. A reset drain from a reference is a candidate mode.
+     - The datasheet, which is not written yet (signoff/pending).
+   * - R17
+     - The scene bench takes 22 to 26 minutes a corner and sets the length of CI.
+     - serious budget
+     - One recorded attempt to cut its time (design failure notes), and the analog configurations
+       run beside the models configuration in CI.
+     - The CI time in the README.
+
+Cases from a second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - Id
+     - Case
+     - Severity
+     - Finding
+     - Covered by
+   * - R18
+     - cmp_en and stb_m fall on the same edge at clock 30, so an early cmp_en could clear the C- input
+       before the latch closes (and pre against stb_p at clock 17).
+     - none
+     - Already handled. The strobes are retimed to the falling clock edge and close at 16.5 and 29.5,
+       half a clock (83 ns) before pre rises or cmp_en falls.
+     - The steps and scene benches, which time every comparison with the real row timing.
+   * - R19
+     - A signed DDS gain error held only to a maximum would pass any low gain (a -15% error is below
+       3).
+     - none
+     - Already handled. signoff fails a figure whose magnitude lies above a lone max, so the signed
+       figure is judged by its size. The model's threshold error is defined as the largest absolute
+       difference over both thresholds.
+     - Row dds_gain at every corner, and the model bench when it is built.

@@ -47,6 +47,18 @@ def test_scene_strobe_in_blanked_frame_counts(capsys):
     assert "blanked frame 1" in out
 
 
+def test_scene_event_inside_a_blanked_frame_counts(capsys):
+    vectors = scene_waves(SCENE_STEPS, RIGHT).vectors
+    time = vectors["time"]
+    # a latch reset that left the brighter code would read event 1 until the first strobe
+    vectors["v(event)"] = np.where(time < 1e-6 + 2 * FRAME, VDD, vectors["v(event)"])
+    path = write_raw(case_path("scene_blanked_event.raw"), vectors)
+    assert run("scene", path) == 0
+    out = capsys.readouterr().out
+    assert "inside a blanked frame" in out
+    assert "errors = 1" in out
+
+
 def test_scene_truncated_raw_fails(capsys):
     path = write_raw(case_path("scene_whole.raw"), scene_waves(SCENE_STEPS, RIGHT).vectors)
     cut = case_path("scene_cut.raw")
@@ -130,7 +142,7 @@ def steps_run(steps_mv, decisions, settle_times):
 
 @pytest.mark.parametrize("settle_times, longest", [([0.4e-6, 1.2e-6, 0.3e-6], 1.2), ([1.2e-6, 0.4e-6, 0.3e-6], 1.2)])
 def test_steps_longest_in_either_order(settle_times, longest, capsys):
-    vectors = steps_run([10.0, -150.0, 150.0, 40.0], [(0, 0), (1, 1), (1, 0)], settle_times)
+    vectors = steps_run([10.0, -141.5, 141.5, 58.5], [(0, 0), (1, 1), (1, 0)], settle_times)
     path = write_raw(case_path("steps.raw"), vectors)
     assert run("steps", path, "--cases", "2,1") == 0
     out = capsys.readouterr().out
@@ -141,7 +153,7 @@ def test_steps_longest_in_either_order(settle_times, longest, capsys):
 
 
 def test_steps_counts_misses_and_false_flags(capsys):
-    vectors = steps_run([10.0, -150.0, 150.0, 40.0], [(1, 1), (1, 1), (0, 0)], [0.1e-6, 0.1e-6, 0.1e-6])
+    vectors = steps_run([10.0, -141.5, 141.5, -58.5], [(1, 1), (1, 1), (0, 0)], [0.1e-6, 0.1e-6, 0.1e-6])
     path = write_raw(case_path("steps_wrong.raw"), vectors)
     assert run("steps", path, "--cases", "2,1") == 0
     out = capsys.readouterr().out
@@ -149,14 +161,96 @@ def test_steps_counts_misses_and_false_flags(capsys):
     assert "flagged_60 = 1" in out
 
 
-def test_steps_outside_both_classes_fail(capsys):
-    vectors = steps_run([10.0, -100.0, 150.0, 40.0], [(0, 0), (1, 1), (1, 0)], [0.1e-6] * 3)
+@pytest.mark.parametrize("large", [-139.5, 143.6, -160.0])
+def test_steps_outside_the_large_window_fail(large, capsys):
+    vectors = steps_run([10.0, large, 141.5, 58.5], [(0, 0), (1, 1), (1, 0)], [0.1e-6] * 3)
     path = write_raw(case_path("steps_between.raw"), vectors)
     assert run("steps", path, "--cases", "2,1") == 1
-    assert "neither class" in capsys.readouterr().err
+    assert "neither window" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("small", [56.5, -60.6, 45.0])
+def test_steps_outside_the_small_window_fail(small, capsys):
+    vectors = steps_run([10.0, -141.5, 141.5, small], [(0, 0), (1, 1), (1, 0)], [0.1e-6] * 3)
+    path = write_raw(case_path("steps_small.raw"), vectors)
+    assert run("steps", path, "--cases", "2,1") == 1
+    assert "neither window" in capsys.readouterr().err
+
+
+def test_steps_latch_that_moves_with_its_strobe_low_counts(capsys):
+    vectors = steps_run([10.0, -141.5, 141.5, 58.5], [(0, 0), (1, 1), (1, 0)], [0.1e-6] * 3)
+    start = 1e-6 + 4 * FRAME
+    time = vectors["time"]
+    # C- still holds the darker frame's 1 and drops for a while between the strobes of the next frame
+    flip = (time >= timing.at(start, 20)) & (time < timing.at(start, 27))
+    vectors["v(c_minus)"] = np.where(flip, 0.0, vectors["v(c_minus)"])
+    path = write_raw(case_path("steps_glitch.raw"), vectors)
+    assert run("steps", path, "--cases", "2,1") == 0
+    out = capsys.readouterr().out
+    assert "c_minus changed with its strobe low" in out
+    assert "flagged_60 = 1" in out
+    assert "missed_140 = 0" in out
+
+
+def test_steps_change_on_the_strobe_edge_is_no_glitch(capsys):
+    vectors = steps_run([10.0, -141.5, 141.5, 58.5], [(0, 0), (1, 1), (1, 0)], [0.1e-6] * 3)
+    time = vectors["time"]
+    start = 1e-6 + 3 * FRAME
+    # C+ of the darker frame rises between the same two points as its strobe
+    edge = time[np.searchsorted(time, timing.at(start, 14.5))]
+    vectors["v(c_plus)"] = np.where((time >= edge) & (time < timing.at(start, 15)), VDD, vectors["v(c_plus)"])
+    path = write_raw(case_path("steps_edge.raw"), vectors)
+    assert run("steps", path, "--cases", "2,1") == 0
+    assert "strobe low" not in capsys.readouterr().out
+
+
+def test_steps_change_inside_the_strobe_is_no_glitch(capsys):
+    vectors = steps_run([10.0, -141.5, 141.5, 58.5], [(0, 0), (1, 1), (1, 0)], [0.1e-6] * 3)
+    path = write_raw(case_path("steps_clean.raw"), vectors)
+    assert run("steps", path, "--cases", "2,1") == 0
+    assert "strobe low" not in capsys.readouterr().out
 
 
 def test_steps_wrong_plan_fails(capsys):
     vectors = steps_run([10.0, -150.0, 150.0, 40.0], [(0, 0), (1, 1), (1, 0)], [0.1e-6] * 3)
     path = write_raw(case_path("steps_plan.raw"), vectors)
     assert run("steps", path, "--cases", "3,1") == 1
+
+
+def static_waves(dark_aps, mid_aps):
+    """Two unchanged pixels under the static bench's names, each with its col_aps level."""
+    vectors = {}
+    for prefix, aps in (("dark", dark_aps), ("mid", mid_aps)):
+        waves = scene_waves([0.2, -0.1, 0.1], [(1, 0), (1, 0)])
+        waves.constant("v(col_aps)", aps)
+        waves.constant("v(vc)", 0.62)
+        for name, values in waves.vectors.items():
+            if name == "time":
+                vectors["time"] = values
+            elif name == "v(vdd)":
+                vectors["v(vdd)"] = values
+            else:
+                vectors[f"{prefix}_{name[2:-1]}"] = values
+    return vectors
+
+
+def test_static_judges_frames_in_range(capsys):
+    path = write_raw(case_path("static_in_range.raw"), static_waves(0.30, 0.55))
+    assert run("static", path) == 0
+    out = capsys.readouterr().out
+    assert "events = 0" in out
+    assert "not judged" not in out
+
+
+def test_static_skips_a_blind_pixel(capsys):
+    path = write_raw(case_path("static_one_blind.raw"), static_waves(0.05, 0.55))
+    assert run("static", path) == 0
+    out = capsys.readouterr().out
+    assert "dark frame 2" in out and "not judged" in out
+    assert "events = 0" in out
+
+
+def test_static_with_no_frame_in_range_fails(capsys):
+    path = write_raw(case_path("static_blind.raw"), static_waves(0.05, 0.2))
+    assert run("static", path) == 1
+    assert "working range" in capsys.readouterr().err

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dobcol import threshold
+from dobcol import raw, simulate, steps, threshold, threshold_bench
 
 
 def test_crossings_of_a_ramp():
@@ -13,38 +13,83 @@ def test_crossings_of_a_ramp():
     assert found[1][0] == pytest.approx(0.75e-3, rel=1e-6)
 
 
-def test_flip_offset_known():
-    time = np.linspace(0, 100e-6, 2001)
-    vcomp = 0.3 - 0.2 + 4000 * time
-    comparator = np.where(vcomp > 0.3 - 0.07, 1.8, 0.0)
-    offset = threshold.flip_offset(time, comparator, vcomp, 0.3, 1.8, 0, 100e-6)
-    assert offset == pytest.approx(-0.07, abs=0.3e-3)
+class Column:
+    """A column with known thresholds, whose realised steps miss the requests by a fixed fraction."""
+
+    def __init__(self, darker, brighter, miss=0.004, polarity_swapped=False):
+        self.darker, self.brighter, self.miss = darker, brighter, miss
+        self.polarity_swapped = polarity_swapped
+        self.runs = 0
+
+    def __call__(self, darker, brighter):
+        self.runs += 1
+        darker, brighter = darker * (1 + self.miss), brighter * (1 - self.miss)
+        flagged_darker, flagged_brighter = darker > self.darker, brighter > self.brighter
+        if self.polarity_swapped:
+            # a darker pixel read as brighter and the other way round: neither side is ever flagged
+            flagged_darker = flagged_brighter = False
+        return threshold.Trial(darker, flagged_darker, brighter, flagged_brighter)
 
 
-def test_flip_offset_needs_one_flip():
-    time = np.linspace(0, 1, 101)
-    with pytest.raises(ValueError, match="found 0"):
-        threshold.flip_offset(time, np.zeros(101), time, 0.0, 1.8, 0, 1)
+@pytest.mark.parametrize("darker, brighter", [(0.0934, 0.1017), (0.1017, 0.0934), (0.0712, 0.1265)])
+def test_search_finds_both_thresholds(darker, brighter):
+    column = Column(darker, brighter)
+    found_darker, found_brighter, sides = threshold.search(column)
+    assert found_darker == pytest.approx(darker, abs=0.5e-3)
+    assert found_brighter == pytest.approx(brighter, abs=0.5e-3)
+    assert found_darker != pytest.approx(found_brighter, abs=1e-3)
+    assert sides["darker"].width() <= 1e-3 and sides["brighter"].width() <= 1e-3
+    assert column.runs <= 14
 
 
-# Flip offsets follow v(s) = -a s + c, with a = 0.74 and an offset c = 2 mV; the threshold offset is 74 mV.
-SLOPE, OFFSET, STEP = 0.74, 0.002, 0.074
+def test_search_refuses_swapped_polarity():
+    with pytest.raises(ValueError, match="no step up to 400 mV"):
+        threshold.search(Column(0.095, 0.095, polarity_swapped=True))
 
 
-def flip(step):
-    return -SLOPE * step + OFFSET
+def test_search_refuses_decisions_that_fall_with_the_step():
+    # the second run realises a larger darker step than the first and is not flagged
+    trials = iter([threshold.Trial(0.1, True, 0.1, True), threshold.Trial(0.12, False, 0.08, False)])
+
+    with pytest.raises(ValueError, match="do not rise"):
+        threshold.search(lambda darker, brighter: next(trials))
 
 
-@pytest.mark.parametrize("order", [(0.1, -0.1), (-0.1, 0.1), (0.08, -0.12)])
-def test_interpolated_thresholds(order):
-    steps = list(order)
-    darker, brighter = threshold.interpolate_thresholds(steps, [flip(step) for step in steps], STEP)
-    assert darker == pytest.approx((STEP + OFFSET) / SLOPE)
-    assert brighter == pytest.approx((STEP - OFFSET) / SLOPE)
-    assert darker != pytest.approx(brighter)
+def test_search_refuses_a_column_that_flags_everything():
+    with pytest.raises(ValueError, match="every step down to 5 mV"):
+        threshold.search(lambda darker, brighter: threshold.Trial(darker, True, brighter, True))
 
 
-def test_swapped_polarity_is_refused():
-    steps = [0.1, -0.1]
-    with pytest.raises(ValueError, match="polarity"):
-        threshold.interpolate_thresholds(steps, [-flip(step) for step in steps], STEP)
+def test_search_is_limited():
+    with pytest.raises(ValueError, match="after 3 runs"):
+        threshold.search(Column(0.095, 0.095), limit=3)
+
+
+def signoff_environment(monkeypatch, tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+@pytest.mark.parametrize("bench", [threshold_bench, steps])
+def test_command_bench_outside_signoff_fails(bench, monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() == 1
+    output = capsys.readouterr()
+    assert "is not set" in output.err
+    assert " = " not in output.out
+
+
+@pytest.mark.parametrize("bench", [threshold_bench, steps])
+def test_command_bench_on_a_garbled_raw_file_fails(bench, monkeypatch, tmp_path, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: x\nDate: none\nPlotname: Transient Analysis\nFlags: real\nNo. Varia#les: 2\n")
+    monkeypatch.setattr(simulate, "run", lambda *arguments, **options: raw.transient(garbled))
+    assert bench.main() == 1
+    output = capsys.readouterr()
+    assert "error:" in output.err
+    assert "_mv =" not in output.out and "missed_140" not in output.out

@@ -15,6 +15,15 @@ class BenchError(RuntimeError):
     """A run that cannot give a figure."""
 
 
+# realised photodiode steps that the rows name, in volts
+LARGE_WINDOW = (0.140, 0.143)
+SMALL_WINDOW = (0.057, 0.060)
+# col_aps must stay above this for the follower sink to work
+SINK_COMPLIANCE = 0.25
+# a latch output may still move this long after its strobe or reset ends
+LATCH_DELAY = 5e-9
+
+
 def wave(plot, name):
     """A node voltage, saved either as v(name) or as a vector made with let."""
     for key in (f"v({name})", name):
@@ -57,6 +66,74 @@ def photodiode_steps(plot, starts, prefix=""):
     return levels, [None] + [later - earlier for earlier, later in zip(levels, levels[1:])]
 
 
+def window_of(step):
+    """'large' or 'small' for a step magnitude inside one of the windows, else None."""
+    for name, (low, high) in (("large", LARGE_WINDOW), ("small", SMALL_WINDOW)):
+        if low <= step <= high:
+            return name
+    return None
+
+
+def frame_of(starts, instant):
+    return max(sum(1 for start in starts if start <= instant) - 1, 0)
+
+
+def latch_glitches(plot, vdd, prefix=""):
+    """Instants at which C+ or C- changed while its strobe was low and the latches out of reset.
+
+    A change counts as the strobe's or the reset's when either was active within LATCH_DELAY of it,
+    because a saved waveform can hold the gate's edge and the output's edge between the same two points.
+    """
+    time = plot["time"]
+    reset = wave(plot, f"{prefix}latch_rst_n")
+    found = []
+
+    def extreme(values, instant, pick):
+        window = (time >= instant - LATCH_DELAY) & (time <= instant + LATCH_DELAY)
+        ends = [np.interp(instant - LATCH_DELAY, time, values), np.interp(instant + LATCH_DELAY, time, values)]
+        return pick(ends + ([float(pick(values[window]))] if window.any() else []))
+
+    for output, strobe in (("c_plus", "stb_p"), ("c_minus", "stb_m")):
+        gate = wave(plot, f"{prefix}{strobe}")
+        for instant, _ in threshold.crossings(time, wave(plot, f"{prefix}{output}"), vdd / 2):
+            gate_open = extreme(gate, instant, max) > vdd / 2
+            in_reset = extreme(reset, instant, min) < vdd / 2
+            if not gate_open and not in_reset:
+                found.append((instant, output))
+    return sorted(found)
+
+
+def blanked_events(plot, starts, blanked, vdd, prefix=""):
+    """Instants inside the blanked frames at which the event output read other than 0."""
+    if len(starts) <= blanked:
+        raise BenchError(f"only {len(starts)} frames ran, {blanked} of them blanked")
+    time, event = plot["time"], wave(plot, f"{prefix}event")
+    window = (time >= starts[0]) & (time <= timing.at(starts[blanked], timing.HIGH_STEP))
+    high = np.nonzero(window & (event > 0.3 * vdd))[0]
+    return [float(time[index]) for index in high[:1]]
+
+
+def latch_faults(plot, starts, blanked, vdd, prefix=""):
+    """Frames spoiled by a latch that moved with its strobe closed, or by an event while blanked."""
+    spoiled = {}
+    for instant, output in latch_glitches(plot, vdd, prefix):
+        frame = frame_of(starts, instant)
+        spoiled.setdefault(frame, f"{prefix}{output} changed with its strobe low at {instant * 1e6:.3f} us")
+    for instant in blanked_events(plot, starts, blanked, vdd, prefix):
+        frame = frame_of(starts, instant)
+        spoiled.setdefault(frame, f"{prefix}event read 1 at {instant * 1e6:.3f} us, inside a blanked frame")
+    for frame, reason in sorted(spoiled.items()):
+        print(f"frame {frame}: {reason}")
+    return spoiled
+
+
+def in_range(plot, start, prefix=""):
+    """col_aps at both comparisons of a row, and whether both lie above the sink's compliance."""
+    aps = [events.sample(plot["time"], wave(plot, f"{prefix}col_aps"), timing.at(start, clock))
+           for clock in (timing.HIGH_STEP, timing.LOW_STEP)]
+    return aps, min(aps) > SINK_COMPLIANCE
+
+
 def read_change(plot, start, vdd, prefix=""):
     instant = timing.at(start, timing.EVENTS_READ)
     said = events.read_outputs(level(plot, f"{prefix}event", instant, vdd),
@@ -73,7 +150,7 @@ def scene(plot, blanked):
     if len(starts) <= blanked:
         raise BenchError(f"only {len(starts)} frames ran, {blanked} of them blanked")
     levels, steps = photodiode_steps(plot, starts)
-    wrong = set()
+    wrong = set(latch_faults(plot, starts, blanked, vdd))
     # the sequencer must keep both strobes low until the third frame
     for name in ("stb_p", "stb_m"):
         for edge in rising_edges(plot, name, vdd):
@@ -122,6 +199,7 @@ def steps_bench(plot, blanked, large, small):
     vdd = supply(plot)
     starts = row_starts(plot, vdd)
     levels, steps = photodiode_steps(plot, starts)
+    spoiled = latch_faults(plot, starts, blanked, vdd)
     missed = flagged = 0
     counted_large = counted_small = 0
     longest = 0.0
@@ -130,10 +208,14 @@ def steps_bench(plot, blanked, large, small):
         if timing.at(start, timing.EVENTS_READ) > plot["time"][-1]:
             raise BenchError(f"frame {frame} ends before its events are read")
         said, latches = read_change(plot, start, vdd)
-        if 0.14 <= abs(step) <= 0.2:
+        window = window_of(abs(step))
+        if window is None:
+            raise BenchError(f"frame {frame}: step {step * 1e3:+.1f} mV lies in neither window "
+                             "(140 to 143 mV or 57 to 60 mV)")
+        if window == "large":
             counted_large += 1
             wanted = events.expected_change(step)
-            if said != wanted:
+            if said != wanted or frame in spoiled:
                 missed += 1
                 print(f"frame {frame}: step {step * 1e3:+.1f} mV read {said}, expected {wanted}: missed")
                 continue
@@ -144,15 +226,12 @@ def steps_bench(plot, blanked, large, small):
                 longest = max(longest, settle)
                 print(f"frame {frame}: step {step * 1e3:+.1f} mV read {said}, comparison from clock {begin} "
                       f"settled after {settle * 1e6:.3f} us")
-        elif 0.02 <= abs(step) <= 0.06:
-            counted_small += 1
-            if said != events.NO_CHANGE:
-                flagged += 1
-            print(f"frame {frame}: step {step * 1e3:+.1f} mV read {said}"
-                  f"{', flagged' if said != events.NO_CHANGE else ''}")
         else:
-            raise BenchError(f"frame {frame}: step {step * 1e3:+.1f} mV lies in neither class "
-                             "(140 to 200 mV or 20 to 60 mV)")
+            counted_small += 1
+            wrong = said != events.NO_CHANGE or frame in spoiled
+            flagged += wrong
+            print(f"frame {frame}: step {step * 1e3:+.1f} mV read {said}{', flagged' if wrong else ''}")
+    missed += sum(1 for frame in spoiled if frame < blanked)
     if (counted_large, counted_small) != (large, small):
         raise BenchError(f"ran {counted_large} large and {counted_small} small steps, "
                          f"the bench plans {large} and {small}")
@@ -179,9 +258,9 @@ def decision_time(plot, step_at, strobe_end, target, vdd):
 
 
 def static_bench(plot, blanked, pixels):
-    """Events flagged by static pixels after the blanked frames, and the stored level's change a frame."""
+    """Events flagged by static pixels in their working range, and the stored level's change a frame."""
     vdd = supply(plot)
-    total = 0
+    total = judged = 0
     droops = []
     for pixel in pixels:
         prefix = f"{pixel}_"
@@ -189,64 +268,40 @@ def static_bench(plot, blanked, pixels):
         if len(starts) < blanked + 2:
             raise BenchError(f"{pixel}: {len(starts)} frames ran, need {blanked + 2}")
         levels, steps = photodiode_steps(plot, starts, prefix)
+        spoiled = latch_faults(plot, starts, blanked, vdd, prefix)
+        total += sum(1 for frame in spoiled if frame < blanked)
         for frame in range(blanked, len(starts)):
             if timing.at(starts[frame], timing.EVENTS_READ) > plot["time"][-1]:
                 raise BenchError(f"{pixel}: frame {frame} ends before its events are read")
+            aps, working = in_range(plot, starts[frame], prefix)
             said, latches = read_change(plot, starts[frame], vdd, prefix)
-            if said != events.NO_CHANGE:
-                total += 1
-            print(f"{pixel} frame {frame}: pd {levels[frame]:.4f} V, step {steps[frame] * 1e3:+.2f} mV, "
+            note = f"col_aps {aps[0]:.3f} V and {aps[1]:.3f} V"
+            if not working:
+                print(f"{pixel} frame {frame}: pd {levels[frame]:.4f} V, {note}, below the sink's compliance, "
+                      f"not judged (read {said})")
+                continue
+            judged += 1
+            wrong = said != events.NO_CHANGE or frame in spoiled
+            total += wrong
+            print(f"{pixel} frame {frame}: pd {levels[frame]:.4f} V, step {steps[frame] * 1e3:+.2f} mV, {note}, "
                   f"read {said}")
         stored = [events.sample(plot["time"], wave(plot, f"{prefix}vc"), timing.at(start, timing.HIGH_STEP - 1))
                   for start in starts[blanked:]]
         droop = max((later - earlier for earlier, later in zip(stored, stored[1:])), key=abs)
         droops.append(droop)
         print(f"{pixel}: vc moved {droop * 1e3:+.2f} mV between the same instants of consecutive frames")
+    if judged == 0:
+        raise BenchError("no compared frame had its pixel in the working range")
     return total, max(droops, key=abs)
-
-
-def threshold_bench(plot, ramps):
-    """Referred thresholds from ramped comparisons, by linear interpolation to the flip at +-dVreject."""
-    vdd = supply(plot)
-    starts = row_starts(plot, vdd)
-    levels, steps = photodiode_steps(plot, starts)
-    if len(starts) < ramps[-1] + 1:
-        raise BenchError(f"{len(starts)} frames ran, the ramps are in frames {ramps}")
-    rest = events.sample(plot["time"], wave(plot, "vcomp_rest"), starts[0])
-    offset = events.sample(plot["time"], wave(plot, "vcomp_hi"), starts[0]) - rest
-    if offset <= 0:
-        raise BenchError("vcomp_hi does not lie above vcomp_rest")
-    zero_starts = rising_edges(plot, "az", vdd)
-    time, vcomp = plot["time"], wave(plot, "vcomp")
-    flips = []
-    for frame in ramps:
-        start = timing.at(starts[frame], timing.HIGH_STEP + 3)
-        zero = min([edge for edge in zero_starts if edge > start], default=None)
-        if zero is None:
-            raise BenchError(f"frame {frame} has no auto-zero after its ramp")
-        # the ramp ends where vcomp peaks, and the comparator is disabled on that same edge
-        window = (time >= start) & (time <= zero)
-        end = float(time[window][np.argmax(vcomp[window])]) - 2 * timing.CLOCK_S
-        try:
-            flips.append(threshold.flip_offset(time, wave(plot, "cmp_out"), vcomp, rest, vdd, start, end))
-        except ValueError as error:
-            raise BenchError(f"frame {frame}: {error}") from error
-        print(f"frame {frame}: step {steps[frame] * 1e3:+.2f} mV, flip at vcomp offset {flips[-1] * 1e3:+.2f} mV")
-    try:
-        darker, brighter = threshold.interpolate_thresholds([steps[frame] for frame in ramps], flips, offset)
-    except ValueError as error:
-        raise BenchError(str(error)) from error
-    return darker, brighter, offset
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["scene", "steps", "static", "threshold"])
+    parser.add_argument("bench", choices=["scene", "steps", "static"])
     parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR or here)")
     parser.add_argument("--blanked", type=int, default=2)
     parser.add_argument("--cases", default="5,4", help="planned 140 mV and 60 mV steps (steps bench)")
     parser.add_argument("--pixels", default="dark,mid", help="static pixels (static bench)")
-    parser.add_argument("--ramps", default="2,3", help="frames with ramped comparisons (threshold bench)")
     options = parser.parse_args(arguments)
     path = Path(options.raw or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{options.bench}.raw")
     try:
@@ -259,15 +314,10 @@ def main(arguments=None):
             print(f"missed_140 = {missed}")
             print(f"flagged_60 = {flagged}")
             print(f"compare_us = {longest * 1e6:.4f}")
-        elif options.bench == "static":
+        else:
             count, droop = static_bench(plot, options.blanked, options.pixels.split(","))
             print(f"events = {count}")
             print(f"droop_mv = {droop * 1e3:.3f}")
-        else:
-            darker, brighter, offset = threshold_bench(plot, [int(frame) for frame in options.ramps.split(",")])
-            print(f"dvreject_mv = {offset * 1e3:.2f}")
-            print(f"dark_mv = {darker * 1e3:.3f}")
-            print(f"bright_mv = {brighter * 1e3:.3f}")
     except (raw.RawError, BenchError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

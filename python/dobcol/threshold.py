@@ -1,4 +1,6 @@
-"""Threshold search: the photodiode step at which a comparison flips at the threshold offset."""
+"""Threshold search: the photodiode steps at which the column starts to flag a change."""
+
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -16,33 +18,83 @@ def crossings(time, values, level):
     return found
 
 
-def flip_offset(time, comparator, vcomp, rest, vdd, start, stop):
-    """vcomp offset from rest at the single flip of the comparator output between start and stop."""
-    window = (np.asarray(time) >= start) & (np.asarray(time) <= stop)
-    if window.sum() < 3:
-        raise ValueError("the ramp window holds too few points")
-    flips = crossings(np.asarray(time)[window], np.asarray(comparator)[window], vdd / 2)
-    if len(flips) != 1:
-        raise ValueError(f"expected one comparator flip in the ramp, found {len(flips)}")
-    instant = flips[0][0]
-    return float(np.interp(instant, time, vcomp)) - rest
+@dataclass(frozen=True)
+class Trial:
+    """One run: a darker and a brighter step as realised at pd (both positive), and whether each was flagged."""
+
+    darker: float
+    darker_flagged: bool
+    brighter: float
+    brighter_flagged: bool
 
 
-def interpolate_thresholds(steps, offsets, threshold_offset):
-    """Referred thresholds on the darker and brighter side, from two ramped comparisons.
+@dataclass
+class Bracket:
+    """The largest realised step that was not flagged and the smallest that was, on one side."""
 
-    Each comparison of a photodiode step s flips where the vcomp offset reaches v(s), which is linear in s.
-    The darker threshold is the step at which v(s) = -threshold_offset (the C- comparison), the brighter one
-    the step at which v(s) = +threshold_offset (the C+ comparison), returned as a positive magnitude.
+    side: str
+    quiet: float = None
+    flagged: float = None
+    history: list = field(default_factory=list)
+
+    def add(self, step, was_flagged):
+        self.history.append((step, was_flagged))
+        if was_flagged:
+            self.flagged = step if self.flagged is None else min(self.flagged, step)
+        else:
+            self.quiet = step if self.quiet is None else max(self.quiet, step)
+        if self.quiet is not None and self.flagged is not None and self.flagged <= self.quiet:
+            raise ValueError(f"{self.side} side: a {self.flagged * 1e3:.2f} mV step was flagged and a larger "
+                             f"{self.quiet * 1e3:.2f} mV step was not, so the decisions do not rise with the step")
+
+    def width(self):
+        if self.quiet is None or self.flagged is None:
+            return None
+        return self.flagged - self.quiet
+
+    def next_request(self, start, spread, tries, largest):
+        """Bisection once both ends are known, else a step out, which doubles from the third try on."""
+        if self.quiet is not None and self.flagged is not None:
+            return (self.quiet + self.flagged) / 2
+        if self.quiet is None and self.flagged is None:
+            return start
+        reach = spread * 2 ** max(tries - 2, 0)
+        if self.flagged is None:
+            if self.quiet >= largest:
+                raise ValueError(f"{self.side} side: no step up to {largest * 1e3:.0f} mV was flagged")
+            return min(self.quiet + reach, largest)
+        smallest = 0.005
+        if self.flagged <= smallest:
+            raise ValueError(f"{self.side} side: every step down to {smallest * 1e3:.0f} mV was flagged")
+        return max(self.flagged - reach, smallest)
+
+    def threshold(self):
+        return (self.quiet + self.flagged) / 2
+
+
+def search(compare, start=0.1, spread=0.0075, resolution=1e-3, limit=14, largest=0.4):
+    """Applied thresholds on the darker and brighter side, each to within resolution.
+
+    compare(darker, brighter) runs one darker and one brighter step of the requested sizes and returns a
+    Trial with the steps it realised. Each side keeps a bracket of realised steps, which is halved until
+    it is narrower than resolution, and the threshold is its middle.
     """
-    if len(steps) != 2 or len(offsets) != 2:
-        raise ValueError("need exactly two ramped comparisons")
-    (step_a, step_b), (offset_a, offset_b) = steps, offsets
-    if step_a == step_b:
-        raise ValueError("the two ramped steps are equal")
-    slope = (offset_b - offset_a) / (step_b - step_a)
-    if slope >= 0:
-        raise ValueError(f"flip offset rises with the step (slope {slope:.3g}); polarity is wrong")
-    darker = step_a + (-threshold_offset - offset_a) / slope
-    brighter = step_a + (threshold_offset - offset_a) / slope
-    return darker, -brighter
+    sides = {"darker": Bracket("darker"), "brighter": Bracket("brighter")}
+    out = {"darker": 0, "brighter": 0}
+    # realised over requested step of the last run on each side, so a request lands where it is meant to
+    ratio = {"darker": 1.0, "brighter": 1.0}
+    for _ in range(limit):
+        requests = {}
+        for name, bracket in sides.items():
+            if bracket.width() is None:
+                out[name] += 1
+            requests[name] = bracket.next_request(start, spread, out[name], largest) / ratio[name]
+        trial = compare(requests["darker"], requests["brighter"])
+        ratio = {"darker": trial.darker / requests["darker"], "brighter": trial.brighter / requests["brighter"]}
+        sides["darker"].add(trial.darker, trial.darker_flagged)
+        sides["brighter"].add(trial.brighter, trial.brighter_flagged)
+        widths = [bracket.width() for bracket in sides.values()]
+        if all(width is not None and width <= resolution for width in widths):
+            return sides["darker"].threshold(), sides["brighter"].threshold(), sides
+    raise ValueError(f"no threshold to {resolution * 1e3:g} mV after {limit} runs: "
+                     + ", ".join(f"{name} {bracket.history}" for name, bracket in sides.items()))

@@ -73,15 +73,19 @@ def scene_waves(steps_mv, decisions, dds_gain=2.0, frame=FRAME, strobed_from=2):
     """A column that runs len(steps_mv) + 1 frames of one row each.
 
     steps_mv[k] is the photodiode step of frame k + 1, and decisions[k] the (C+, C-) pair it reports;
-    frames 0 and 1 are blanked and read nothing.
+    frames 0 and 1 are blanked and read the reset code C+ C- = 1 0. Each latch takes its value inside its
+    own strobe.
     """
     frames = len(steps_mv) + 1
     waves = Waves(frames * frame + 20e-6)
     waves.constant("v(vdd)", VDD)
     waves.constant("v(vref)", 0.4)
     waves.constant("v(pd)", 1.5)
-    for name in ("v(rs)", "v(event)", "v(polarity)", "v(c_plus)", "v(c_minus)", "v(dds_out)", "v(col_aps)",
-                 "v(stb_p)", "v(stb_m)"):
+    waves.constant("v(c_plus)", VDD)
+    waves.constant("v(polarity)", VDD)
+    waves.constant("v(latch_rst_n)", VDD)
+    waves.set("v(latch_rst_n)", 0, 0.5e-6, 0.0)
+    for name in ("v(rs)", "v(event)", "v(c_minus)", "v(dds_out)", "v(col_aps)", "v(stb_p)", "v(stb_m)"):
         waves.constant(name, 0.0)
     level = 1.5
     for frame_index in range(frames):
@@ -101,9 +105,11 @@ def scene_waves(steps_mv, decisions, dds_gain=2.0, frame=FRAME, strobed_from=2):
             waves.set("v(stb_m)", timing.at(start, 27.5), timing.at(start, timing.MINUS_STROBE_END), VDD)
         if frame_index >= 2:
             plus, minus = decisions[frame_index - 2]
-            settle = timing.at(start, timing.MINUS_STROBE_END)
-            waves.set("v(c_plus)", settle, start + frame, VDD * plus)
-            waves.set("v(c_minus)", settle, start + frame, VDD * minus)
-            waves.set("v(event)", settle, start + frame, VDD * (plus == minus))
-            waves.set("v(polarity)", settle, start + frame, VDD * (not (plus and minus)))
+            end = waves.time[-1] + frame
+            waves.set("v(c_plus)", timing.at(start, 15), end, VDD * plus)
+            waves.set("v(c_minus)", timing.at(start, 28), end, VDD * minus)
+            waves.set("v(event)", timing.at(start, 15), end, VDD * (plus == 0))
+            waves.set("v(polarity)", timing.at(start, 15), end, VDD)
+            waves.set("v(event)", timing.at(start, 28), end, VDD * (plus == minus))
+            waves.set("v(polarity)", timing.at(start, 28), end, VDD * (not (plus and minus)))
     return waves

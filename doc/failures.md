@@ -121,3 +121,62 @@ correctly. The bridges between the co-simulated sequencer and the kit buffers he
 the supply until the sequencer first drove them, 2.5 us into the run, and the latch strobes crossed
 mid-rail on the way down. The bridges now hold an undriven line low, which also keeps both photodiodes in
 reset until the sequencer takes over.
+
+## Every pixel read brighter while the strobes were blanked
+
+The kit latch resets to 0, and C+ C- = 0 0 is the brighter code, so after a latch reset every pixel
+reported a brighter change until the first strobe of the third frame. C+ is now a latch with both
+outputs (dlrbp_1) that stores the inverted comparator output through an inv_1 and is read from Q_N.
+A reset then leaves C+ C- = 1 0, the no-change code, and the scene counts a blanked frame wrong when
+event reads 1 in it.
+
+## Steps bench ran easier steps than the rows
+
+The steps bench ran steps of 155 to 160 mV and 44 to 45 mV and accepted anything from 140 to 200 mV and
+20 to 60 mV. It is now a command bench. A first run with guessed photocurrents gives the pd level of
+every frame, a straight line through them gives the dark level and the slope, and each frame's
+photocurrent is then moved along the slope from its own point. The second run lands every step within
+0.02 mV of its plan (141.5 mV and 58.5 mV), and a step outside 140 to 143 mV or 57 to 60 mV stops the
+run with an error.
+
+## Precharge left col_cmp 300 mV short
+
+The quarter-size replica carried 0.5 uA, and from 0.2 V it could lift col_cmp (about 0.5 pF, more at the
+high capacitor corner) only to 0.33 V in the one precharge clock. From vdd the 0.5 um precharge switch,
+whose source sits near 0.7 V, slewed col_cmp down at about 3 uA and left it 50 mV high at ss. Three
+attempts were recorded with the precharge bench at tt, ss and ff on the schematic:
+
+| Attempt | From 0.2 V (mV) | From vdd (mV) |
+|---|---|---|
+| First cut, replica 0.5 uA, switch 0.5 um | -299 (tt) | +55 (tt) |
+| Replica 4 uA (twice the pixel), switch 0.5 um | +0.2, -7.7, +3.2 | +4.2, +50.0, +5.6 |
+| Replica 4 uA, switch 2 um | +0.3, -2.8, +0.7 | +2.9, +3.3, +3.4 |
+| Replica 4 uA, switch 3 um | +0.0, -2.9, +0.6 | +2.7, +2.7, +2.7 |
+
+The design keeps the 4 uA replica and the 2 um switch. What remains is about 3 mV against the 1 mV
+target. At the high start most of it is vc moved by its coupling to d while col_cmp sat at vdd, so the
+pixel no longer sinks exactly the load current, and at ss the low start is still slewing at the end of
+the clock. A 3 mV start costs the pixel about 75 ns of its 1.8 us comparison at 1 mV of overdrive, and the
+threshold bench measures what the column applies with it. The row precharge_settling stays unmet.
+
+## Kit latches still changed state with chgtol = 1e-16
+
+With the check that counts a latch change while its strobe is low, the static bench at ff found C- of
+an unchanged dark pixel rising at clock 21 of its row, with stb_m low, right after a 248 ns time step.
+Inside the dlrtp_1 the stack node between the feedback devices (a_654_47) jumped to 5.8 V in that step,
+and the storage nodes swapped. Several nodes of the kit cells have no capacitance in the kit's SPICE
+netlists, and with the trapezoidal rule they ring by about 10 mV from point to point. At a long step
+Newton's iteration then settled the closed latch in its other state. What was run:
+
+| Options | Result |
+|---|---|
+| chgtol = 1e-16 (the configuration until now) | static at ff: C- flipped at clock 21 of frame 2 |
+| event_latch from its extracted layout | static at ff: the same flip, and two events |
+| xmu = 0.4 (damped trapezoidal rule) | static at ff: the same flip |
+| trtol = 1 | static at ff clean, but 10 of 30 threshold samples at tt had a flip |
+| method = gear, trtol = 1 | static at ff clean, the failing threshold run clean, every threshold sample clean (see README) |
+| reltol = 1e-4 | the failing threshold run clean, 79% more time points |
+
+The configuration now uses Gear integration with trtol = 1, which keeps the steps short enough and
+does not ring. KLU is enabled at the same time, which took a quarter off the static bench (see the scene
+entry below). The check stays in every bench that reads the latches.
