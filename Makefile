@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/column.toml
 CORNER ?= tt
 
-.PHONY: all setup tables rtl layout test check signoff crossings scene lint clean
+.PHONY: all setup tables rtl layout pictures test check signoff crossings scene lint clean
 
 all: rtl tables layout
 
@@ -30,6 +30,12 @@ LAYOUT_SCRIPTS := $(filter-out layout/devices.py layout/picture.py,$(wildcard la
 layout: setup
 	mkdir -p build/gds
 	set -e; for script in $(LAYOUT_SCRIPTS); do $(PYTHON) $$script build/gds; done
+
+# The layout pictures in doc/, through the klayout module of the EDA Python
+PYTHON_EXE ?= /opt/eda/bin/python3
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/pixel.gds doc/pixel.png
+	$(PYTHON_EXE) layout/picture.py build/gds/slice.gds doc/slice.png --width 300
 
 lint:
 	verilator --lint-only -Wall rtl/sequencer.sv
@@ -59,7 +65,7 @@ signoff: rtl layout
 
 # Each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md)
 crossings: rtl layout
-	signoff run crossings/column.toml
+	signoff run crossings/crossings.toml
 
 # Whole column at one corner, with the decoded events and DDS outputs of every frame
 scene: setup rtl
