@@ -28,6 +28,9 @@ COLUMNS = {
 # just wide enough to enclose its via along the line.
 SHIELD = (14.195, 14.455)
 
+# x of the az line down to the T-switch and pull-up gates
+AZ_X = 9.3
+
 # row lines on met1: (y0, y1)
 ROWS = {
     "az": (5.85, 6.05),
@@ -116,7 +119,8 @@ def build(cell):
     wire(cell, "met1", island["met1"][2] - 0.05, 2.66, zero.columns[0][2], 2.94)
     # met4 over the inputs and the switch keeps light off vc
     wire(cell, "met4", 6.1, 0.3, 9.7, 3.3)
-    wire(cell, "met4", 9.0, 3.0, 9.5, caps["met4"][1] + 0.3)
+    # strap up to Caps, left of mid and the az line
+    wire(cell, "met4", 6.75, 3.0, 7.25, caps["met4"][1] + 0.3)
 
     # col_cmp: both outer access columns to the line at the right
     for column in access.columns[0::2]:
@@ -172,19 +176,26 @@ def build(cell):
     tab = d.via_stack(cell, centre(COLUMNS["vcomp"]), via_y, "met2", "met3")
     wire(cell, "met3", tab["met3"][0], ccomp["met3"][3] - 0.1, tab["met3"][2], tab["met3"][3])
 
+    # vss shield between the photodiode and the az line. Without it az falling pulls pd
+    # down by 17 mV through the line's fringe, and vc follows through Caps.
+    wire(cell, "met1", 0.2, 5.46, AZ_X - 0.3, 5.70)
+    d.via_stack(cell, AZ_X - 0.55, 5.56, "li1", "met1")
+    wire(cell, "li1", AZ_X - 0.65, 5.50, centre(COLUMNS["vss"]) + 0.2, 5.70)
+    d.via_stack(cell, centre(COLUMNS["vss"]), 5.5, "li1", "met2")
+
     # mid: switch centre to the pull-up drain on met2
     mid_x = centre(zero.columns[1][0::2])
-    jumper(cell, mid_x, centre(zero.columns[1][1::2]), centre(pull.columns[0][1::2]))
+    jumper(cell, mid_x, centre(zero.columns[1][1::2]), centre(pull.columns[0][1::2]), width=0.14)
 
-    # gates to their rows
-    xc, yc = centre(zero.gate[0::2]), centre(zero.gate[1::2])
-    wire(cell, "met1", xc - 0.07, yc, xc + 0.07, ROWS["az"][1])
+    # gates to their rows, both az gates on one line at AZ_X away from mid and vc
+    wire(cell, "met1", zero.gate[0], zero.gate[1], AZ_X + 0.07, zero.gate[3])
+    wire(cell, "met1", AZ_X - 0.07, zero.gate[1], AZ_X + 0.07, ROWS["az"][1])
     xc = centre(access.gate[0::2])
     jumper(cell, xc, centre(access.gate[1::2]), centre(ROWS["rs"]))
     xc = centre(reset.gate[0::2])
     jumper(cell, xc, centre(reset.gate[1::2]), centre(ROWS["rst_n"]))
-    xc = centre(pull.gate[0::2])
-    jumper(cell, xc, centre(pull.gate[1::2]), centre(ROWS["az"]))
+    wire(cell, "met1", pull.gate[0], pull.gate[1], AZ_X, pull.gate[3])
+    jumper(cell, AZ_X, centre(pull.gate[1::2]), centre(ROWS["az"]))
     xc = centre(select.gate[0::2])
     wire(cell, "met1", xc - 0.1, ROWS["rs"][0], xc + 0.1, centre(select.gate[1::2]))
     wire(cell, "met1", centre(access.gate[0::2]), ROWS["rs"][0], xc + 0.1, ROWS["rs"][1] + 0.06)
