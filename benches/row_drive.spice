@@ -14,7 +14,8 @@ ven_in cmp_en_in 0 pulse(0 {vdd} {row_start + 4*tclk} 1n 1n {26*tclk} {frame})
 vstbp_in stb_p_in 0 pulse(0 {vdd} {row_start + 2*frame + 14.5*tclk} 1n 1n {2*tclk} {frame})
 vstbm_in stb_m_in 0 pulse(0 {vdd} {row_start + 2*frame + 27.5*tclk} 1n 1n {2*tclk} {frame})
 vlrst_in latch_rst_n_in 0 pwl(0 0 {row_start/2} 0 {row_start/2 + 1n} {vdd})
-vrs_in rs_in 0 pulse(0 {vdd} {row_start} 1n 1n {50*tclk} {frame})
+* rs falls 5 ns before the row ends, so a bench whose frame is one row (supply) has no edge pair on one instant
+vrs_in rs_in 0 pulse(0 {vdd} {row_start} 1n 1n {50*tclk - 5n} {frame})
 vaz_in az_in 0 pulse(0 {vdd} {row_start + 31*tclk} 1n 1n {6*tclk} {frame})
 vrst_in rst_n_in 0 pulse({vdd} 0 {row_start + 39*tclk} 1n 1n {4*tclk} {frame})
 vidle_in idle_rst_n_in 0 pulse({vdd} 0 {row_start + 89*tclk} 1n 1n {4*tclk} {frame})

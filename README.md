@@ -9,10 +9,11 @@ the same row time. The technique is in-pixel temporal change detection, after "C
 Temporal Change Detection and ADC" (IEEE JSSC, 2007), Section II.
 
 The column is hand-written SPICE on the kit's devices, one block a file in `cells/`, sized from gm/ID and
-delay tables that `make tables` generates in ngspice (`tables/`). A SystemVerilog row sequencer
-(`rtl/sequencer.sv`) runs inside ngspice through d_cosim and Icarus and drives the column through kit
-buffers. One active pixel is simulated in a column of 240 rows, and the other 239 pixels are one load
-instance with m = 239.
+delay tables that `make tables` generates in ngspice (`tables/`). Every block is drawn by a gdstk script
+of its own in `layout/`, and the column's benches simulate the netlists that Magic extracts from those
+layouts. A SystemVerilog row sequencer (`rtl/sequencer.sv`) runs inside ngspice through d_cosim and
+Icarus and drives the column through kit buffers. One active pixel is simulated in a column of 240 rows,
+and the other 239 pixels are one load instance with m = 239.
 
 ```
  rst_n rs az (row lines)                  vcomp_rest vcomp_hi vcomp_lo   cmp_hi cmp_lo
@@ -39,10 +40,19 @@ Two commands do all the set-up on a fresh machine of the project's kind (ngspice
 | Command | What it does |
 |---|---|
 | `make scene` | Installs the Python package, builds the co-simulated sequencer and simulates the whole column at typical for five frames, then prints the decoded event and DDS output of every frame |
-| `make check` | Installs, runs the measurement tests (pytest), then `signoff run signoff/column.toml` whole |
+| `make check` | Installs, draws the layout, runs the measurement tests (pytest), then `signoff run` whole on every configuration in `signoff/`, side by side |
 
-`make scene CORNER=ss` runs another corner. `make tables` regenerates the sizing tables. CI (`.ci/run`)
-installs what it uses, builds from source, runs `make check` and prints `signoff/pending`.
+`make scene CORNER=ss` runs another corner. `make layout` writes every cell's GDS to `build/gds/`,
+`make pictures` redraws the layout pictures in `doc/`, `make crossings` runs each block's shortest bench
+at the crossings of the operating ranges (doc/crossings.md), and `make tables` regenerates the sizing
+tables. CI (`.ci/run`) installs what it uses, builds from source, runs `make check` and prints
+`signoff/pending`.
+
+The configurations are `signoff/column.toml` (kind models), which holds every row of the specification
+and runs the column's benches on the extracted netlists, and one of kind analog for each drawn cell
+(pixel, comparator_load, comparator_stage, threshold_switch, event_latch, dds, column_bias), for the
+four-tile array (pixel_array) and for the slice, each with DRC, LVS, extraction and one short row of
+its own.
 
 `signoff` is a required tool of this project: it is the sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -113,8 +123,10 @@ notes), and the scene at the three corners sets the length of CI.
 | `cells/` | One SPICE subcircuit a block, and `column.spice`, which wires them and is included by the benches |
 | `benches/` | ngspice decks, one a bench, with shared supply and row-drive includes |
 | `rtl/`, `tb/` | The row sequencer and its co-simulation wrapper |
-| `python/dobcol/` | Raw-file reader, event decoding, threshold search and the post scripts of the benches |
+| `python/dobcol/` | Raw-file reader, event decoding, the post scripts of the benches, and the command benches (steps, threshold search, stability) |
 | `tables/` | gm/ID and comparator delay tables with their generators |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | The gdstk drawing scripts, one a cell, with the shared device functions in `devices.py` and the picture script |
+| `crossings/` | The configuration of the crossing runs, which CI does not run |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest suite, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | Design review table and design failure notes |
+| `doc/` | Design review table, design failure notes, crossing runs and the layout pictures |

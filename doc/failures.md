@@ -180,3 +180,18 @@ Newton's iteration then settled the closed latch in its other state. What was ru
 The configuration now uses Gear integration with trtol = 1, which keeps the steps short enough and
 does not ring. KLU is enabled at the same time, which took a quarter off the static bench (see the scene
 entry below). The check stays in every bench that reads the latches.
+
+## Auto-zero edge coupled into the photodiode in the drawn pixel
+
+On the extracted pixel the fall of az moved vc by -8.1 mV, against -2.1 mV on the schematic, which put
+the band's centre about 21 mV on the darker side at tt (applied thresholds of 121 mV and 78 mV). The
+az row line ran along the top edge of the photodiode, and its fringe (0.27 fF) pulled pd down by 17.5 mV
+at the edge, which reached vc through the follower and Caps. A vss line on met1 now runs between the
+photodiode and the az row, and az reaches the T-switch gates on one vertical away from mid. The step at
+az's fall is -2.1 mV, as on the schematic.
+
+## Supply bench stopped on a time step under Gear integration
+
+The supply bench runs rows back to back, so its rs pulse ended at the instant the next one began, and
+Gear integration stopped with a time step too small in the rs buffer. rs now falls 5 ns before the end
+of its row in every short bench.
