@@ -29,7 +29,7 @@ integration, trtol = 1, KLU).
 | gain_error (dds) | 2 | % | -0.269 | -0.273 | -0.281 | -0.307 | -0.235 |
 | decode (event_latch) | 0 | bits | 0 | 0 | 0 | 0 | 0 |
 | sink_current (column_bias) | 1.3 to 1.7 | uA | 1.495 | 1.499 | 1.500 | 1.486 | 1.509 |
-| precharge_settling (column) | 1 | mV | 3.70 | 3.30 | 2.30 | 3.24 | 2.89 |
+| precharge_settling (column) | 1 | mV | 3.69 | 3.27 | 2.23 | 3.25 | 2.83 |
 
 Every block row holds at every crossing. The precharge misses its 1 mV target here as it does at the
 three corners (2.8 to 3.2 mV), with its worst case at ss and 70 C (3.7 mV). It stands in signoff/pending
