@@ -59,62 +59,108 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 ## Results
 
-Every figure below was simulated on the schematics with estimated wire loads. No layout is drawn yet,
-so none comes from an extracted netlist, and the Python model is not built yet, so none comes from the
-model. Unless a row says otherwise, the figures are those of `signoff run signoff/column.toml` on
-2026-12-20 (SIGNOFF FAIL at the time: the scene failed at every corner on a strobe glitch of the
-sequencer's bridges in the first microseconds, since fixed). The scene figures come from the CI run of
-the same day, on the commit that carries the fix, which ended SIGNOFF OPEN with every other row as in
-the table.
+Every figure below comes from the extracted layout: the column's benches simulate the netlists that
+Magic extracts from each block's layout, and the benches' own kit drivers are extracted from the kit's
+layout. The Python model is not built yet, so no figure comes from the model. Unless a row says
+otherwise, the figures are those of the CI run of 2026-12-21 on a clean clone (`.ci/run`, commit
+caa4f67), in which `signoff run signoff/column.toml` ended SIGNOFF FAIL on the scene's latch checks,
+which are now listed in `signoff/pending` with every other open row.
 
-| Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 70 C) | Source |
-|---|---|---|---|---|---|
-| Scene decoded wrongly (function_typ, function) | 0 frames | 0 | 0 | 0 | schematic, CI run |
-| 140 mV steps missed (detect_140) | 0 | 0 | 0 | 0 | schematic |
-| 60 mV steps flagged (reject_60) | 0 | 0 | 0 | 0 | schematic |
-| Static scene events (static_fast_hot) | 0 | | | 0 | schematic |
-| Vcomp step to latch level, 140 mV (compare_time) | 2 us | 0.168 us | 0.168 us | 0.168 us | schematic |
-| Threshold sigma, darker side, 30 samples (threshold_sigma_dark) | 10 mV | 1.05 mV | | | schematic, mismatch |
-| Threshold sigma, brighter side, 30 samples (threshold_sigma_bright) | 10 mV | 3.34 mV | | | schematic, mismatch |
-| DDS gain error (dds_gain) | 3% | +0.79% | +0.74% | +0.83% | schematic |
-| Column supply current (supply_current) | 20 uA | 12.2 uA | | | schematic |
-| DDS loop phase margin, worse phase (dds_stability) | 60 deg | 82.2 deg | 81.7 deg | 82.4 deg | schematic |
-| Auto-zero loop phase margin (autozero_stability) | 45 deg | 89.1 deg | 83.4 deg | 90.0 deg | schematic |
-| Frame-to-frame noise at vc (noise) | 600 uV | not measured | | | model not built |
-| Referred threshold, model against transistors (model_agreement) | 5 mV | not measured | | | model not built |
-| Sequencer bench, reset test, routing and slack (sequencer_*) | | not measured | | | bench and flow not written |
-| Static scene at 70 C, 8.17 ms frame (static_long_hot, stretch) | 0 events | 0 | 0 | 0 | schematic |
+| Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 70 C) |
+|---|---|---|---|---|
+| Scene decoded wrongly (function_typ, function) | 0 frames | 2 | 4 | 2 |
+| 140 mV steps missed (detect_140) | 0 | 0 | 0 | 0 |
+| 60 mV steps flagged (reject_60) | 0 | 0 | 0 | 0 |
+| Same, ff at 1.62 V and 70 C (detect_140_low_supply, reject_60_low_supply) | 0 | | | 0 and 0 |
+| Static scene events (static_fast_hot) | 0 | | | 0 |
+| Vcomp step to latch level, 140 mV (compare_time) | 2 us | | 0.169 us | |
+| Threshold sigma, darker side, 30 samples (threshold_sigma_dark) | 10 mV | 0.50 mV | | |
+| Threshold sigma, brighter side, 30 samples (threshold_sigma_bright) | 10 mV | 0.46 mV | | |
+| DDS gain error (dds_gain) | 3% | -0.28% | -0.22% | -0.34% |
+| Column supply current (supply_current) | 20 uA | 15.6 uA | | |
+| DDS loop phase margin, worse phase (dds_stability) | 60 deg | 81.8 deg | 81.2 deg | 82.0 deg |
+| Auto-zero loop phase margin (autozero_stability) | 45 deg | 89.7 deg | 82.8 deg | 90.8 deg |
+| Precharge against the replica level after one clock (precharge_settling) | 1 mV | 2.75 mV | 3.10 mV | 3.16 mV |
+| Frame-to-frame noise at vc (noise) | 600 uV | not measured, model not built | | |
+| Referred threshold, model against transistors (model_agreement) | 5 mV | not measured, model not built | | |
+| Sequencer bench, reset test, routing and slack (sequencer_*) | | not measured, bench and flow not written | | |
+| Static scene at 70 C, 8.17 ms frame (static_long_hot, stretch) | 0 events | no frame in range | no frame in range | no frame in range |
 
-The compare_time figure is the one clock of precharge, during which the stage holds its output low, so a
-darker step's comparison becomes correct when the precharge ends. The threshold at tt and nominal
-process is 103.4 mV on the darker side and 93.0 mV on the brighter side (threshold bench, `signoff sim`
-without mismatch), with dVreject = 84 mV from a follower gain of 0.844. The dark level at ff and 70 C falls by
-more than 0.3 V a frame, so at ff the scene's DDS differences lie outside 0 to 0.3 V and only its
-decisions are judged there.
+The scene's errors are latch checks, not decisions. In every frame at every corner the scene read the
+right event and polarity and a DDS output within 0.6% of its expected value where the difference lies in
+0 to 0.3 V, but closed latches changed state in the simulation with their strobe low, which every bench
+counts as an error (design failure notes). The precharge row is the column's own, and its three attempts
+are in the design failure notes. The stretch row has nothing to judge: over 8.17 ms at 70 C every judged
+pixel falls below the follower's range, which is the dark current's limit on the frame period.
 
-Other figures, each from the run named beside it:
+The applied thresholds at nominal process, found by the threshold bench with real comparisons at the row
+timing (`signoff sim` of the threshold bench at each corner without mismatch, on the extracted layout,
+2026-12-21):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| Darker threshold | 105.8 mV | 104.0 mV | 113.8 mV |
+| Brighter threshold | 94.1 mV | 97.1 mV | 90.0 mV |
+
+dVreject is 84 mV, from a follower gain of 0.844 at typical. At ff and 1.62 V with 70 C, detection is
+shown for pd from that corner's dark level (1.24 V at the first comparison) down to 275 mV below it,
+where col_aps stays at 0.27 V or more, just above the follower sink's compliance of 0.25 V (steps bench
+at ff and 1.62 V, `signoff sim` on the extracted layout before the pixel's last change, 2026-12-21). The dark level at ff and 70 C falls by more than 0.3 V a frame, so at ff the scene's DDS
+differences lie outside 0 to 0.3 V and only its decisions are judged there. The crossing runs are in
+doc/crossings.md.
+
+Two figures of the first cut, on the schematic, are kept because the design review names them:
 
 | Figure | Value | Run |
 |---|---|---|
-| vc change between the same instants of consecutive frames, static scene, ff | -0.04 mV | static bench at ff, in the sign-off run |
-| Static bench at ff with gmin 1e-12 S against 1e-15 S | dark pd 1.375 V against 1.522 V, 0 events with either | static bench at ff with Gear integration (before the chgtol change), its deck rerun in ngspice with only the gmin option changed |
-| DDS OTA gain at 0.4 V output | 68.2 dB (tt), 69.6 dB (ss), 65.5 dB (ff) | stability bench, `signoff sim` |
-| Trip offset of the comparator stage | +0.33 mV (tt), -0.40 mV (ss), +0.97 mV (ff) | comparator bench, `signoff sim` while designing, before the stage's output delay gates were removed and before the chgtol change |
-| Bias unit currents | 0.488 to 0.496 uA over tt, ss and ff | bias bench, `signoff sim` while designing, before the chgtol change |
+| Static bench at ff with gmin 1e-12 S against 1e-15 S | dark pd 1.375 V against 1.522 V, 0 events with either | static bench at ff with Gear integration, its deck rerun in ngspice with only the gmin option changed, 2026-12-20 |
+| DDS OTA gain at 0.4 V output | 68.2 dB (tt), 69.6 dB (ss), 65.5 dB (ff) | stability bench, `signoff sim`, 2026-12-20 |
 
 The gmin run shows what the design review found: the simulator's default gmin alone pulls a dark
 photodiode 147 mV further down in one frame at ff and 70 C.
+
+## Layout
+
+Each block is a gdstk script in `layout/` on the shared device functions of `layout/devices.py`, drawn
+15 um wide under the pixel column. The slice stacks column_bias, dds, event_latch, comparator_stage,
+comparator_load and threshold_switch under four pixel tiles. Every cell below ended SIGNOFF PASS in the
+CI run named above (KLayout and Magic DRC, LVS with netgen, and its own row on the extracted netlist).
+
+| Cell | Area | Wiring | Own row | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| pixel | 225 um2 | 43.7 fF | follower gain, 0.80 to 0.90 | 0.843 | 0.838 | 0.846 |
+| pixel_array (four tiles) | 900 um2 | 174.2 fF | gain of the selected tile, 0.80 to 0.90 | 0.843 | 0.838 | 0.846 |
+| comparator_load | 182 um2 | 21.2 fF | current at 0.6 V, 1.8 to 2.2 uA | 1.963 | 1.960 | 1.966 |
+| comparator_stage | 506 um2 | 70.9 fF | trip against the replica, 3 mV | +0.61 mV | -0.27 mV | +0.75 mV |
+| threshold_switch | 94 um2 | 6.9 fF | settling into 12 pF, 500 ns | 93 ns | 127 ns | 75 ns |
+| event_latch | 95 um2 | 27.6 fF | decoding and reset errors, 0 | 0 | 0 | 0 |
+| dds | 2405 um2 | 292.5 fF | gain error, 2% | -0.26% | -0.20% | -0.34% |
+| column_bias | 1178 um2 | 139.9 fF | sink current, 1.3 to 1.7 uA | 1.497 | 1.487 | 1.509 |
+| slice | 5780 um2 | 804.9 fF | supply current at rest, 12 to 20 uA | 15.29 | 15.25 | 15.32 |
+
+The two coupling capacitors of the pixel are 13.2 um by 3.63 um, stacked over the transistors and never
+over the photodiode, with vc on their top plates and metal over the vc diffusion. A vss line runs
+between the photodiode and the az row line, because the row's fringe otherwise pulled pd and, through
+the follower, vc at the end of every auto-zero. The DDS capacitors are one line of 5 um units with a
+dummy at each end and C1 and C2 interleaved about a common centre. The planted layout fault
+(`tests/faults/narrow_ccomp_plate.patch`, a Ccomp plate drawn 1 um narrower) is caught by the pixel's
+LVS.
+
+![Pixel tile](doc/pixel.png)
+
+The slice, 15 um by 385 um, is `doc/slice.png` (`make pictures` draws both).
 
 ## Run times
 
 | Run | Wall time on 8 cores |
 |---|---|
-| Scene bench, one corner, 960 sequenced rows | 22 to 26 min in CI, beside the other benches |
-| `signoff run signoff/column.toml`, whole | 26 to 31 min |
-| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 29 min (1764 s) |
+| Scene bench, one corner, 960 sequenced rows, extracted netlists | about 50 min in CI, beside the other benches |
+| Threshold bench, 30 mismatch samples and the nominal run at tt | 21 min alone |
+| Crossing runs (`make crossings`) | 1 min |
+| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 51 min (3074 s) |
 
-The plan allowed 6 minutes for the scene bench at one corner. It takes longer (see the design failure
-notes), and the scene at the three corners sets the length of CI.
+The plan allowed 6 minutes for the scene bench at one corner and 30 minutes for CI. Both are over (see
+the design failure notes), and the scene at the three corners sets the length of CI.
 
 ## Repository
 

@@ -114,6 +114,12 @@ devices and slower bridge edges, and sets reltol to 3e-3 in its own deck, becaus
 and DDS outputs to 10%. It still takes 22 to 26 minutes a corner in CI, over the 6 minutes planned for it, and its
 limit is 40 minutes. The time is recorded in the README, and the budget stays unmet.
 
+One more attempt was recorded with KLU as the linear solver. It took a quarter off the static bench at
+ff (1 min 53 s against 2 min 31 s, run side by side), but Gear integration with trtol = 1 (against the
+latch flips) and the extracted netlists more than made up for it: the scene at tt took 32 minutes on
+the schematic under load, and on the extracted netlists it had not finished after 40 minutes. Its
+limit is now 90 minutes, and CI took 51 minutes (3074 s) on 8 cores, over the 40 minutes aimed at.
+
 ## Strobe glitch at power-up in the scene
 
 The first full sign-off run counted one wrong frame at every corner although every frame was decoded
@@ -174,12 +180,23 @@ Newton's iteration then settled the closed latch in its other state. What was ru
 | event_latch from its extracted layout | static at ff: the same flip, and two events |
 | xmu = 0.4 (damped trapezoidal rule) | static at ff: the same flip |
 | trtol = 1 | static at ff clean, but 10 of 30 threshold samples at tt had a flip |
-| method = gear, trtol = 1 | static at ff clean, the failing threshold run clean, every threshold sample clean (see README) |
+| method = gear, trtol = 1 | static at ff clean, the failing threshold run clean, 30 of 30 threshold samples at tt clean (schematic, and again on the extracted layout) |
+| method = gear, trtol = 1, KLU | scene at tt on the schematic: C+ flipped once, in blanked frame 0, with small steps at a row edge |
 | reltol = 1e-4 | the failing threshold run clean, 79% more time points |
 
-The configuration now uses Gear integration with trtol = 1, which keeps the steps short enough and
-does not ring. KLU is enabled at the same time, which took a quarter off the static bench (see the scene
-entry below). The check stays in every bench that reads the latches.
+The configuration now uses Gear integration with trtol = 1, which does not ring and keeps the steps
+short, and KLU, which took a quarter off the static bench. This is not a full cure: the one flip left in
+the scene came with short steps, so the long step is not the only way in. The benches now run the
+latches from their extracted layout, where every node has its junction and wiring capacitance, and the
+check stays in every bench that reads the latches, so any flip that is left shows as a failed row.
+
+In the CI run of 2026-12-21 on the extracted netlists, the steps, static and threshold benches had no
+flip at any corner, but the scene had closed latches change state eight times over its three corners
+(C- in blanked frames 0 and 1 at every corner, C- in frame 2 and C+ in frame 4 at ss). Each came right
+after a step of 96 to 250 ns, and the next strobe wrote the right value back, so every frame's decision
+and DDS output were right. The rows function_typ and function stay in signoff/pending until the flips
+are cured. A 50 ns step limit in the scene alone is the next attempt, because the scene already averages
+about 16 ns a step and would lose little time.
 
 ## Auto-zero edge coupled into the photodiode in the drawn pixel
 
