@@ -124,7 +124,9 @@ specification, the plan and the repository. Its findings are R10 to R17.
      - Closed kit latches changed state in simulation at a long time step, with their gate low.
      - serious
      - Every post script that reads the latches counts a change of C+ or C- with its strobe low as
-       an error. The cause and the cure are in the design failure notes.
+       an error. Gear integration with trtol = 1 and the latches' extracted layout cured the short
+       benches, but the scene still shows flips at every corner, so its rows stay open. What was tried
+       is in the design failure notes.
      - The scene, steps, static and threshold benches at every corner, and the crossing runs.
    * - R13
      - The one-clock precharge left col_cmp 300 mV short of the replica level from a low start, and
