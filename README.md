@@ -63,8 +63,9 @@ Every figure below comes from the extracted layout: the column's benches simulat
 Magic extracts from each block's layout, and the benches' own kit drivers are extracted from the kit's
 layout. The Python model is not built yet, so no figure comes from the model. Unless a row says
 otherwise, the figures are those of the CI run of 2026-12-21 on a clean clone (`.ci/run`, commit
-caa4f67), in which `signoff run signoff/column.toml` ended SIGNOFF FAIL on the scene's latch checks,
-which are now listed in `signoff/pending` with every other open row.
+caa4f67), in which `signoff run signoff/column.toml` ended SIGNOFF FAIL on the scene's latch checks.
+With those listed in `signoff/pending`, the CI run on commit 969e1a8 gave the same figures and ended
+SIGNOFF OPEN, with every analog configuration SIGNOFF PASS.
 
 | Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 70 C) |
 |---|---|---|---|---|
@@ -157,7 +158,7 @@ The slice, 15 um by 385 um, is `doc/slice.png` (`make pictures` draws both).
 | Scene bench, one corner, 960 sequenced rows, extracted netlists | about 50 min in CI, beside the other benches |
 | Threshold bench, 30 mismatch samples and the nominal run at tt | 21 min alone |
 | Crossing runs (`make crossings`) | 1 min |
-| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 51 min (3074 s) |
+| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 51 min (3074 s); 61 min (3642 s) on the next commit, beside a scene run of another test |
 
 The plan allowed 6 minutes for the scene bench at one corner and 30 minutes for CI. Both are over (see
 the design failure notes), and the scene at the three corners sets the length of CI.

@@ -196,7 +196,8 @@ flip at any corner, but the scene had closed latches change state eight times ov
 after a step of 96 to 250 ns, and the next strobe wrote the right value back, so every frame's decision
 and DDS output were right. The rows function_typ and function stay in signoff/pending until the flips
 are cured. A 50 ns step limit in the scene alone is the next attempt, because the scene already averages
-about 16 ns a step and would lose little time.
+about 16 ns a step. One run of it at ss was started and stopped unfinished after 57 minutes, so the
+limit does cost time and its effect on the flips is not known.
 
 ## Auto-zero edge coupled into the photodiode in the drawn pixel
 
