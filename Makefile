@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/column.toml
 CORNER ?= tt
 
-.PHONY: all setup tables rtl layout pictures test check signoff crossings scene lint clean
+.PHONY: all setup tables rtl layout pictures curves test check signoff crossings scene sequencer flow lint clean
 
 all: rtl tables layout
 
@@ -37,8 +37,21 @@ pictures: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/pixel.gds doc/pixel.png
 	$(PYTHON_EXE) layout/picture.py build/gds/slice.gds doc/slice.png --width 300
 
+# The datasheet's curves in doc/, from the extracted layout, outside CI (curves/curves.toml)
+curves: layout
+	$(PYTHON) -m pip install -q -e ".[doc]"
+	signoff run curves/curves.toml --out build/signoff/curves
+	$(PYTHON) curves/plot.py
+
 lint:
 	verilator --lint-only -Wall rtl/sequencer.sv
+
+# The sequencer's testbench and reset test, and its stock OpenROAD flow, as the sign-off runs them
+sequencer: setup
+	$(PYTHON) -m dobcol.sequencer_bench build/sequencer
+
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -157,7 +157,7 @@ specification, the plan and the repository. Its findings are R10 to R17.
        darker once.
      - mode change
      - Stated in the datasheet. A reset drain from a reference is a candidate mode.
-     - The datasheet, which is not written yet (signoff/pending).
+     - The datasheet's section on mode changes.
    * - R17
      - The scene bench takes 22 to 26 minutes a corner and sets the length of CI.
      - serious budget
@@ -191,4 +191,4 @@ Cases from a second review of the plan
      - Already handled. signoff fails a figure whose magnitude lies above a lone max, so the signed
        figure is judged by its size. The model's threshold error is defined as the largest absolute
        difference over both thresholds.
-     - Row dds_gain at every corner, and the model bench when it is built.
+     - Row dds_gain at every corner, and the model bench's threshold_error_mv (row model_agreement).

@@ -19,6 +19,7 @@ class Comparisons:
         # volts at pd for each ampere of photocurrent over a frame, on each side
         self.slopes = {"darker": frame / CAPACITANCE_GUESS, "brighter": frame / CAPACITANCE_GUESS}
         self.runs = 0
+        self.levels = []
 
     def __call__(self, darker, brighter):
         self.runs += 1
@@ -40,6 +41,7 @@ class Comparisons:
         if spoiled:
             raise post.BenchError(f"run {self.runs}: a latch moved with its strobe closed")
         levels, steps = post.photodiode_steps(plot, starts)
+        self.levels = levels
         darker_step, brighter_step = steps[2], -steps[3]
         if darker_step <= 0 or brighter_step <= 0:
             raise post.BenchError(f"run {self.runs}: realised steps {darker_step * 1e3:+.2f} and "

@@ -1,0 +1,160 @@
+import math
+
+import pytest
+
+from dobcol import model, model_bench
+
+
+def pixel(**changes):
+    values = dict(caps=100e-15, ccomp=100e-15, c_total=220e-15, follower_gain=0.84, dvreject=0.084,
+                  injection=-2e-3, kick=0.0, droop=0.0, frame=2e-3, slope=0.0, reset_noise=300e-6, follower_noise=200e-6,
+                  autozero_noise=150e-6, level_noise=40e-6)
+    values.update(changes)
+    return model.Pixel(**values)
+
+
+# worked by hand: a = 0.84 * 100/220 = 0.381818, b = 100/220, b * 84 mV = 38.1818 mV
+
+def test_division():
+    assert model.vc_capacitance(100e-15, 100e-15, 20e-15) == pytest.approx(220e-15)
+    assert model.photodiode_to_vc(0.84, 100e-15, 220e-15) == pytest.approx(0.381818, rel=1e-5)
+    assert model.threshold_share(100e-15, 220e-15) == pytest.approx(0.454545, rel=1e-5)
+
+
+def test_thresholds_without_offset_are_the_band():
+    darker, brighter = model.referred_thresholds(pixel(injection=0.0))
+    assert darker == pytest.approx(0.1, rel=1e-9)
+    assert brighter == pytest.approx(0.1, rel=1e-9)
+
+
+def test_charge_taken_from_vc_widens_the_darker_side():
+    darker, brighter = model.referred_thresholds(pixel())
+    assert darker == pytest.approx(0.1052381, rel=1e-6)
+    assert brighter == pytest.approx(0.0947619, rel=1e-6)
+
+
+def test_droop_adds_to_the_offset():
+    darker, _ = model.referred_thresholds(pixel(injection=0.0, droop=-2e-3))
+    assert darker == pytest.approx(0.1052381, rel=1e-6)
+
+
+def test_kick_into_pd_counts_against_the_stored_level():
+    # 5.238 mV at pd is 2 mV at vc, the same as the injection of the default pixel
+    darker, brighter = model.referred_thresholds(pixel(injection=0.0, kick=2e-3 / 0.381818))
+    assert (darker, brighter) == pytest.approx((0.1052381, 0.0947619), rel=1e-5)
+
+
+def test_half_the_follower_gain_doubles_the_threshold():
+    darker, brighter = model.referred_thresholds(pixel(injection=0.0, follower_gain=0.42))
+    assert (darker, brighter) == pytest.approx((0.2, 0.2), rel=1e-9)
+
+
+def test_integration_through_the_row_moves_each_side_its_own_way():
+    # 100 V/s over 7.5 clocks (29.5 to 37) is 0.125 mV, over 20.5 clocks (16.5 to 37) 0.3417 mV
+    darker, brighter = model.referred_thresholds(pixel(injection=0.0, slope=100.0))
+    assert darker == pytest.approx(0.1 - 0.125e-3, rel=1e-6)
+    assert brighter == pytest.approx(0.1 + 0.34167e-3, rel=1e-5)
+
+
+def test_retention():
+    assert model.leakage_current(-8e-3, 200e-15, 2e-3) == pytest.approx(-0.8e-12)
+    assert model.droop_over(pixel(droop=-1e-3), 8.17e-3) == pytest.approx(-4.085e-3)
+    assert model.dark_current(0.3, 30e-15, 2e-3) == pytest.approx(4.5e-12)
+
+
+def test_kt_over_c():
+    assert model.kt_over_c(27, 100e-15) == pytest.approx(203.57e-6, rel=1e-4)
+
+
+def test_noise_terms():
+    p = pixel()
+    assert model.reset_term(p) == pytest.approx(math.sqrt(2) * 300e-6 * 0.381818, rel=1e-5)
+    assert model.follower_term(p) == pytest.approx(math.sqrt(2) * 200e-6 * 0.454545, rel=1e-5)
+    assert model.autozero_term(p) == pytest.approx(150e-6)
+    assert model.level_term(p) == pytest.approx(math.sqrt(2) * 40e-6 * 0.454545, rel=1e-5)
+    # 162.0, 128.6, 150, 25.7 uV
+    assert model.frame_noise(p) == pytest.approx(256.9e-6, rel=1e-3)
+
+
+def test_threshold_error_takes_the_larger_side_in_either_order():
+    assert model.threshold_error((0.105, 0.095), (0.101, 0.094)) == pytest.approx(0.004)
+    assert model.threshold_error((0.105, 0.095), (0.104, 0.090)) == pytest.approx(0.005)
+    assert model.threshold_error((0.100, 0.100), (0.103, 0.093)) == pytest.approx(0.007)
+
+
+SMALL = dict(vaz=0.62, c_total=2.2e-13, c_comp=1.0e-13, c_aps=1.0e-13, follower_gain=0.84, sf_level=0.79,
+             reset_noise=3e-4, autozero_noise=2e-4, follower_noise=2.5e-4, level_noise=4e-5)
+HOLD = dict(injection=-2e-3, held_change=38.1e-3, vcomp_change=84e-3, kick=1e-3, dark_level=1.79,
+            dark_fall=0.02)
+
+
+def log_of(values):
+    return "Doing analysis\n" + "\n".join(f"{name} = {value:g}" for name, value in values.items()) + "\n"
+
+
+def test_values_read_every_figure():
+    found = model_bench.values(log_of(SMALL), model_bench.SMALL_SIGNAL, "run")
+    assert found["c_total"] == pytest.approx(2.2e-13)
+
+
+def test_missing_figure_stops_the_model():
+    partial = {name: value for name, value in SMALL.items() if name != "reset_noise"}
+    with pytest.raises(ValueError, match="reset_noise"):
+        model_bench.values(log_of(partial), model_bench.SMALL_SIGNAL, "run")
+
+
+def test_garbled_figure_stops_the_model():
+    log = log_of(SMALL).replace("c_aps = 1e-13", "c_aps = 1e-1x3")
+    with pytest.raises(ValueError, match="c_aps"):
+        model_bench.values(log, model_bench.SMALL_SIGNAL, "run")
+
+
+def test_unresolved_vector_stops_the_model():
+    log = log_of(HOLD).replace("held_change = 0.0381", "held_change = $&held_change")
+    with pytest.raises(ValueError, match="held_change"):
+        model_bench.values(log, model_bench.HOLD, "run")
+
+
+def test_nan_stops_the_model():
+    log = log_of(HOLD).replace("dark_fall = 0.02", "dark_fall = nan")
+    with pytest.raises(ValueError, match="dark_fall"):
+        model_bench.values(log, model_bench.HOLD, "run")
+
+
+def test_parameters_from_the_runs():
+    p = model_bench.pixel_from(SMALL, HOLD, 1.59)
+    # 0.2 V from the dark level over the frame less 39 clocks (6.5 us)
+    assert p.slope == pytest.approx(0.2 / (2e-3 - 6.5e-6))
+    assert (p.caps, p.ccomp, p.c_total) == pytest.approx((1e-13, 1e-13, 2.2e-13))
+    # 84 mV at vcomp is 38.1818 mV at vc, so the droop is -0.0818 mV
+    assert (p.injection, p.kick) == pytest.approx((-2e-3, 1e-3))
+    assert p.droop == pytest.approx(-0.0818e-3, rel=1e-3)
+
+
+def test_impossible_capacitances_stop_the_model():
+    with pytest.raises(ValueError):
+        model_bench.pixel_from(dict(SMALL, c_total=1.5e-13), HOLD, 1.59)
+    with pytest.raises(ValueError):
+        model_bench.pixel_from(dict(SMALL, c_aps=-1e-13), HOLD, 1.59)
+    with pytest.raises(ValueError, match="dark level"):
+        model_bench.pixel_from(SMALL, HOLD, 1.85)
+
+
+NETLIST = """* cells
+.subckt pixel vdd vss pd rst_n rs az vcomp col_aps col_cmp
+X8 sf pd vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+X12 vc vcomp sky130_fd_pr__cap_mim_m3_1 l=3.63
++ w=13.2
+.ends
+"""
+
+
+def test_probe_copy_brings_out_vc_and_sf():
+    copy = model_bench.probe_copy(NETLIST)
+    assert copy.splitlines()[0] == ".subckt pixel_probe vdd vss pd rst_n rs az vcomp col_aps col_cmp vc sf"
+    assert copy.splitlines()[-1] == ".ends pixel_probe"
+
+
+def test_probe_copy_needs_both_nets():
+    with pytest.raises(ValueError, match="sf"):
+        model_bench.probe_copy(NETLIST.replace("X8 sf", "X8 out"))

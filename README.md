@@ -169,11 +169,13 @@ the design failure notes), and the scene at the three corners sets the length of
 |---|---|
 | `cells/` | One SPICE subcircuit a block, and `column.spice`, which wires them and is included by the benches |
 | `benches/` | ngspice decks, one a bench, with shared supply and row-drive includes |
-| `rtl/`, `tb/` | The row sequencer and its co-simulation wrapper |
-| `python/dobcol/` | Raw-file reader, event decoding, the post scripts of the benches, and the command benches (steps, threshold search, stability) |
+| `rtl/`, `tb/` | The row sequencer, its co-simulation wrapper, its self-checking testbench and its reset test |
+| `flow/` | The sequencer's configuration and script for the kit's stock OpenROAD flow |
+| `python/dobcol/` | Raw-file reader, event decoding, the post scripts of the benches, the command benches (steps, threshold search, stability, sequencer) and the model with its bench |
 | `tables/` | gm/ID and comparator delay tables with their generators |
 | `layout/` | The gdstk drawing scripts, one a cell, with the shared device functions in `devices.py` and the picture script |
 | `crossings/` | The configuration of the crossing runs, which CI does not run |
+| `curves/` | The configuration and plotting script of the datasheet's curves, which CI does not run |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest suite, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | Design review table, design failure notes, crossing runs and the layout pictures |
+| `doc/` | Datasheet with its curves, design review table, design failure notes, crossing runs and the layout pictures |

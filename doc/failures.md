@@ -213,3 +213,29 @@ az's fall is -2.1 mV, as on the schematic.
 The supply bench runs rows back to back, so its rs pulse ended at the instant the next one began, and
 Gear integration stopped with a time step too small in the rs buffer. rs now falls 5 ns before the end
 of its row in every short bench.
+
+## Model thresholds from hold runs that did not match the column's state
+
+The model puts the offset of an unchanged pixel at vc (charge left by the auto-zero switch, az's kick
+into the photodiode and the change of vc over a frame) into the referred thresholds. The first hold
+runs measured that change in states the column never compares in, and the model's brighter threshold
+came out 5 to 16 mV away from the threshold bench's. What was run, on the extracted layout:
+
+| Hold run | Largest difference from the column (tt, ss, ff) |
+|---|---|
+| pd held at its level through 1 GOhm, vc read at the next row's clock 3.9 | tt: 11 mV. pd had not recovered from the first az, which moved vc from wherever the operating point left it, nor from the rs edge |
+| pd pinned by a source, az twice, vc read at clock 37.5 of the next row | 9.4, 5.2, 15.7 mV. d's coupling to vc moved vc by millivolts as col_cmp swung after the comparisons |
+| pd pinned, vc read at the end of the next precharge, vcomp's step taken out | 4.2, 4.4, 5.9 mV |
+| The same, with the photodiode's integration between the clock-4 step measurement and each strobe | 3.8, 4.1, 4.7 mV |
+
+The last is the model as built. Its darker thresholds lie within 0.9 mV of the column's, and the brighter
+ones 3.8 to 4.7 mV below. About half of that gap is a ratio of a to b that is 2% above what the column
+applies (2 mV on the mean of the two thresholds at every corner), whose cause was not found. The row
+model_agreement (5 mV) is met at every corner with 0.3 mV to spare at ff.
+
+## A planted fault's build reinstalled the package
+
+The first layout faults rebuilt their GDS with `make layout`, which runs the package set-up. Because the
+fault copies had a newer pyproject.toml, pip reinstalled the package in editable mode from the copy, and
+once the copy was deleted every `python3 -m dobcol` bench on the machine failed to import. The faults now
+run the one layout script that they change.

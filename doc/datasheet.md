@@ -1,0 +1,253 @@
+# dob-change-column datasheet
+
+dob-change-column is one column of a wake-on-motion image sensor in SKY130, for 1.62 to 1.98 V and 0 to
+70 C. Each pixel keeps its previous frame as charge on the gate node vc of an in-pixel comparator. One
+frame later the column compares the new photodiode level against it twice, once with the threshold
+stepped up and once stepped down, and reports whether the pixel got brighter or darker by more than the
+100 mV rejection band at the photodiode. A delta-difference sampling (DDS) stage reads the same pixel's
+analog value in the same row time. The technique is in-pixel temporal change detection, after "CMOS
+Camera With In-Pixel Temporal Change Detection and ADC" (IEEE Journal of Solid-State Circuits, 2007).
+
+A column is 15 um wide. It holds 240 pixel tiles of 15 um by 15 um above a column circuit 325 um long
+(threshold switch, comparator load and stage, event latches, DDS and bias). An array of 320 columns
+shares the row drivers, the sequencer, the bias generator and the three threshold levels.
+
+## How a frame works
+
+A frame is 240 rows of 50 clocks at 6 MHz (8.33 us a row, 2 ms a frame). In its row, a pixel is selected
+(rs) and its follower drives col_aps, which the DDS samples while s is high. The column then steps vcomp
+from vcomp_rest to vcomp_hi and latches the comparator's decision as C+, steps it to vcomp_lo and latches
+C-, and returns vcomp to rest. vcomp reaches vc through Ccomp, and the photodiode's change since the last
+frame reaches vc through the follower and Caps, so each comparison asks whether the change is above or
+below one side of the band. With az high the comparator is auto-zeroed, which stores this frame's level
+on vc for the next one. Then the photodiode is reset to vdd (rst_n low), and col_aps rises by the
+integrated signal, which the DDS amplifies by 2 against vref.
+
+| C+ | C- | event | polarity | Meaning |
+|---|---|---|---|---|
+| 1 | 1 | 1 | 0 | darker by more than the band (the photodiode ended higher) |
+| 0 | 0 | 1 | 1 | brighter by more than the band |
+| 1 | 0 | 0 | 1 | no change, and the state after a latch reset |
+| 0 | 1 | 0 | 1 | cannot come from a working comparator; read as no change |
+
+For example, a pixel whose photodiode ends 140 mV higher than in the frame before lifts vc by about
+55 mV. That is more than the 37 mV that vcomp_hi adds, so both comparisons find vc above the trip level
+and the column reports a darker event.
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | column supply; the logic drivers have their own |
+| ibias | bias | 1 uA drawn out of the column | from the array's bias generator |
+| vref | input | 0.4 V | DDS reference |
+| vcomp_rest | input | 0.3 V | threshold level at rest and during auto-zero |
+| vcomp_hi, vcomp_lo | input | 0.3 V plus and minus 84 mV | fixed at every corner |
+| rst_n, rs, az | input, one set a row | rail to rail | photodiode reset, row select, auto-zero |
+| s, cmp_hi, cmp_lo, pre, cmp_en, stb_p, stb_m, latch_rst_n | input | rail to rail | from the row sequencer |
+| dds_out | output | vref + 2 (Vreset - Vaps), 0.4 to 1.0 V | settled by clock 49 |
+| event, polarity | output | rail to rail | valid from clock 30 to the next row's clock 15 |
+
+dVreject (84 mV) is the band times the follower gain at typical, so vcomp_hi and vcomp_lo must come from
+levels that do not track the corner. The inputs from the sequencer are buffered by sky130_fd_sc_hd
+drivers, and the benches drive every line through such a buffer.
+
+## Row timing
+
+Clock numbers count 6 MHz clocks from the start of the row. The latch strobes are moved to the falling
+clock edge, so each latch has closed half a clock (83 ns) before the edge that moves its input.
+
+| Clock | Lines | Action |
+|---|---|---|
+| 0 | rs, s rise | pixel selected, DDS samples col_aps |
+| 4 | cmp_hi, pre (one clock), cmp_en | vcomp to vcomp_hi, col_cmp precharged |
+| 14.5 to 16.5 | stb_p | C+ latched |
+| 17 | cmp_lo, pre (one clock) | vcomp to vcomp_lo |
+| 27.5 to 29.5 | stb_m | C- latched, event and polarity valid |
+| 30 | cmp_lo, cmp_en fall | vcomp back to rest |
+| 31 to 37 | az | auto-zero, this frame stored on vc |
+| 38 | s falls | DDS holds |
+| 39 to 43 | rst_n low | hard reset of the photodiode to vdd |
+| 49 | | dds_out read |
+| 50 | rs falls | next row |
+
+The row sequencer in rtl/sequencer.sv makes these lines from a 6 MHz clock for the active row and holds
+the latch strobes low for the first two frames after reset (see below).
+
+## Electrical characteristics
+
+Each figure gives its source (extracted layout, schematic or model) and the run that made it. The corners
+are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, resistors
+and capacitors low). Min and max are over these corners unless a row says otherwise.
+
+Figures marked CI are from the CI run named in the README (`signoff run signoff/column.toml` on a clean
+clone), on the extracted layout.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Supply | | 1.62 | 1.8 | 1.98 | V | |
+| Temperature | | 0 | 27 | 70 | C | |
+| Column supply current | tt, unchanged scene | | 15.6 | | uA | CI, supply bench |
+| Darker threshold at pd, applied | tt, ss, ff | 104.0 | 105.8 | 113.8 | mV | threshold bench, `signoff sim` at each corner |
+| Brighter threshold at pd, applied | tt, ss, ff | 90.0 | 94.1 | 97.1 | mV | threshold bench, as above |
+| Threshold sigma, darker side | 30 mismatch samples, tt, no trim | | 0.50 | | mV | CI, threshold bench |
+| Threshold sigma, brighter side | 30 mismatch samples, tt, no trim | | 0.46 | | mV | CI, threshold bench |
+| 140 mV steps missed, 60 mV steps flagged | every corner, both directions, two levels | | 0 | | steps | CI, steps bench |
+| Vcomp step to latch level | ss, 140 mV step | | | 0.169 | us | CI, steps bench |
+| Events on a static scene | ff, two frames | | | 0 | events | CI, static bench |
+| DDS gain error from 2 | differences 0 to 0.3 V | -0.34 | -0.28 | -0.22 | % | CI, dds bench |
+| DDS output | | 0.4 | | 1.0 | V | vref + 2 (Vreset - Vaps) |
+| DDS loop phase margin | worse of the two phases | 81.2 | 81.8 | 82.0 | deg | CI, stability bench |
+| Auto-zero loop phase margin | | 82.8 | 89.7 | 90.8 | deg | CI, stability bench |
+| Precharge error at the end of its clock | from 0.2 V and from vdd | 2.75 | | 3.16 | mV | CI, precharge bench (limit 1 mV, not met) |
+
+The model bench reads its parameters from block runs of the extracted layout at each corner: AC runs at
+10 kHz for the capacitances, operating points for the follower gain, a hold run for the charge that the
+auto-zero leaves and the change of vc over a frame, and .noise for each noise term. Its noise is an
+estimate, because the comparator is a clocked circuit and ngspice's devices are silent in transient.
+
+| Model figure | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| Caps, as seen from vc | 105.6 | 120.9 | 91.6 | fF |
+| Ccomp | 105.3 | 120.6 | 91.4 | fF |
+| Total capacitance at vc | 226.8 | 257.5 | 198.7 | fF |
+| Follower gain, 100 mV above the reference level | 0.857 | 0.850 | 0.848 | V/V |
+| vc step as az falls | -1.60 | -0.76 | -2.98 | mV |
+| az's kick into the photodiode | 1.51 | 1.39 | 2.57 | mV |
+| vc change over one frame, to the next precharge | -0.96 | -1.03 | -1.75 | mV |
+| Dark photodiode fall over one frame | 5.2 | 0.23 | 450 | mV |
+| Darker threshold, model and column | 105.6 and 105.7 | 104.3 and 104.0 | 113.0 and 113.8 | mV |
+| Brighter threshold, model and column | 90.2 and 94.1 | 93.0 and 97.1 | 85.3 and 90.0 | mV |
+| Largest difference, model against column (limit 5) | 3.8 | 4.1 | 4.7 | mV |
+| Frame-to-frame noise at vc, without shot noise (limit 600) | 340 | 317 | 367 | uV rms |
+
+The thresholds move with the corner because the follower gain, the capacitances at vc and the charge
+that the auto-zero switch leaves on vc move, while dVreject stays at 84 mV. The darker threshold lies
+above the brighter one at every corner because the switch takes charge from vc as it opens. At tt the
+noise splits into the photodiode's reset (206 uV), the follower (180 uV), the auto-zero with its loop
+(199 uV, against 135 uV of kT/C alone) and the threshold levels (29 uV).
+
+Sequencer figures, from its Icarus testbench and the stock OpenROAD flow at the slow and fast Liberty
+corners with a 5% derate: 0 testbench failures over three compared frames, a reset in mid-frame and the
+blanked frames, 0 outputs unknown after reset, 0 routing violations, 47.8 ns setup slack and 0.10 ns hold
+slack at 6 MHz (182 cells on sky130_fd_sc_hd).
+
+## Curves
+
+The curves come from `make curves`, which runs `signoff run curves/curves.toml` on the extracted layout
+at the three corners and the five crossings of the ranges, and draws them with curves/plot.py (run of
+2026-12-21, SIGNOFF PASS). doc/curves.csv holds the plotted numbers.
+
+![DDS transfer](dds_transfer.png)
+
+The DDS transfer at tt, ss and ff lies on the gain-of-2 line. Its gain from the 0 V point is 1.9974 (tt),
+1.9989 (ss) and 1.9955 (ff), and its offset at 0 V is -1.3 to -1.7 mV.
+
+![Applied thresholds](thresholds.png)
+
+The applied thresholds, found with real comparisons at the row timing, stay between 104 and 114 mV on
+the darker side and between 90 and 97 mV on the brighter side over the corners and the crossings.
+
+| Corner | Supply | Temperature | Darker | Brighter |
+|---|---|---|---|---|
+| tt | 1.8 V | 27 C | 105.8 mV | 94.1 mV |
+| ss | 1.62 V | 0 C | 104.0 mV | 97.1 mV |
+| ff | 1.98 V | 70 C | 113.8 mV | 90.0 mV |
+| ss | 1.62 V | 70 C | 108.1 mV | 96.7 mV |
+| ff | 1.62 V | 70 C | 111.7 mV | 95.6 mV |
+| ff | 1.98 V | 0 C | 107.6 mV | 91.5 mV |
+| ss, resistors and capacitors low | 1.62 V | 0 C | 104.6 mV | 96.6 mV |
+| ff, resistors and capacitors high | 1.98 V | 70 C | 112.0 mV | 92.6 mV |
+
+![Dark level and droop](dark_and_droop.png)
+
+A dark photodiode falls by 4.8 mV in a 2 ms frame at 27 C and by 377 mV (tt) to 446 mV (ff) at 70 C,
+doubling about every 7 C. The stored vc moves by less than 0.01 mV a frame up to 27 C and by 0.64 mV (tt)
+to 0.72 mV (ff) at 70 C, against some 16 mV at vc between the band's edge and a 60 mV or a 140 mV step. This hold
+run reads vc at the same point of two rows a frame apart, with its own tighter tolerances (reltol 1e-6,
+gmin 1e-17), so it shows the leakage alone, where the model's hold run also holds the coupling of d.
+
+## Layout
+
+The column circuit stacks column_bias, dds, event_latch, comparator_stage, comparator_load and
+threshold_switch under the pixel tiles, all 15 um wide. In the pixel the two coupling capacitors are
+cap_mim_m3_1 plates of 13.2 um by 3.63 um, stacked over the transistors and never over the photodiode,
+with vc on both top plates and metal over the vc diffusion. A vss line runs between the photodiode and
+the az row line. The DDS capacitors are one line of 5 um units with a dummy at each end and C1 and C2
+interleaved about a common centre. Every cell is DRC-clean in KLayout and Magic and matches its
+schematic in netgen (the CI run named in the README).
+
+| Cell | Size | Area |
+|---|---|---|
+| pixel | 15 um x 15 um | 225 um2 |
+| slice (four pixels over the column circuit) | 15 um x 385 um | 5780 um2 |
+
+![Pixel tile](pixel.png) ![Slice](slice.png)
+
+## Changes from the original design
+
+The original design is a 90 by 90 array of nMOS-only pixels, 25.2 um square, in a 0.5 um CMOS process
+with two poly layers, at 3 V and 30 frames a second (the JSSC paper, Section II and Table I). The port to
+SKY130 at 1.8 V changed five things.
+
+**Headroom at 1.8 V.** An nMOS reset leaves the photodiode a threshold below its gate. At ss and 1.62 V
+that would start the photodiode about 0.7 V lower, and after the follower's 0.9 V drop with body effect
+nothing would be left for the 0.3 V DDS range above the sink's 0.25 V compliance. The reset is therefore
+a pMOS to vdd and the select device a low-threshold nMOS. The pixel is no longer nMOS-only, and its tile
+holds an n-well for the reset device.
+
+**MIM capacitors over the pixel.** Caps and Ccomp stay at about 100 fF each, as in the original, but
+they are MIM capacitors (cap_mim_m3_1) on metal 3 and 4, stacked over the pixel's transistors in the
+15 um tile. They are long and narrow and of one shape, so that their ratio holds, and they never cover
+the photodiode.
+
+**Switch leakage when hot.** The original lost charge on its capacitors through the junctions of its
+switches in bright light and moved Vcomp to make up for the leakage on the storage capacitor (the JSSC
+paper, Section III-C, and the ISSCC paper). Over 0 to 70 C the junction and subthreshold leakage is far
+larger. The auto-zero switch is a T-switch whose midpoint is pulled to vdd while it is off, so the device
+on vc sees a negative gate drive, the diffusions on vc are the smallest the layout allows, and metal
+covers them against light. The droop of vc over a frame is in the table above. The benches set the
+simulator's gmin to 1e-15 S, because its default would leak more than vc can afford.
+
+**Comparator gain.** The original comparator has 50 dB of gain and drives the column line itself, which
+the paper names as its main speed limit (Section IV). Here the in-pixel device works in weak inversion
+into a cascoded pMOS load, col_cmp is precharged to the auto-zero level from a replica before each
+comparison, and a gain stage in the column decides on a swing of some 30 mV, so a 140 mV step reaches the
+latch within 0.2 us at ss.
+
+**Shorter frame.** The frame is 2 ms, against 33 ms in the original. At 70 C the dark current moves a
+dark photodiode by hundreds of millivolts in a frame (table above), so a frame much longer than 2 ms
+would leave the follower's range. A row time of 8.33 us holds both comparisons, the auto-zero, the reset
+and the DDS settling.
+
+## Mode changes a user will meet
+
+**Two blanked frames after reset.** The auto-zero comes before the photodiode reset in the row, so the
+first frame after power-up stores a photodiode that was never reset. The sequencer keeps the latch
+strobes low for the first two frames after its reset, and event reads 0 (no change) meanwhile, because a
+latch reset leaves C+ C- = 1 0.
+
+**One frame of darker events after a supply step.** The hard reset level follows vdd. After a step from
+1.62 V to 1.98 V the first frame integrated from the new reset level reads about 350 mV darker on every
+static pixel, so every pixel reports one darker event. A step down reports one brighter event. The next
+frame is compared against a frame from the new level and reads correctly.
+
+**Dark current limits the frame period when hot.** At ff, 1.98 V and 70 C a dark photodiode falls by
+about 450 mV in one 2 ms frame. Over the 8.17 ms frame of the stretch row it falls below the follower's
+range, where the pixel can no longer see, so frames longer than 2 ms are not supported at 70 C.
+
+**Signal range at the low supply when hot.** At ff, 1.62 V and 70 C detection is shown for photodiode
+levels from that corner's dark level down to 275 mV below it, where col_aps stays at 0.27 V or more,
+just above the sink's compliance of 0.25 V.
+
+## Not met
+
+Two figures of the column are not met, and both stand in signoff/pending with their figures.
+
+- The precharge leaves col_cmp 2.75 to 3.16 mV from the replica level at the end of its clock, against a
+  1 mV target of the column's own. Three attempts are in the design failure notes. The threshold bench
+  measures the thresholds with this error in place, so every threshold above includes it.
+- The scene bench, which runs the whole column with the co-simulated sequencer for five frames, decodes
+  every frame and DDS output right, but the simulation of the kit latches lets a closed latch change
+  state after a long time step. The bench counts each such change as an error, so the rows function_typ
+  and function stay open until that is cured in the simulation.
