@@ -61,11 +61,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 Every figure below comes from the extracted layout: the column's benches simulate the netlists that
 Magic extracts from each block's layout, and the benches' own kit drivers are extracted from the kit's
-layout. The Python model is not built yet, so no figure comes from the model. Unless a row says
-otherwise, the figures are those of the CI run of 2026-12-21 on a clean clone (`.ci/run`, commit
-caa4f67), in which `signoff run signoff/column.toml` ended SIGNOFF FAIL on the scene's latch checks.
-With those listed in `signoff/pending`, the CI run on commit 969e1a8 gave the same figures and ended
-SIGNOFF OPEN, with every analog configuration SIGNOFF PASS.
+layout. The noise row is the model's estimate and the model_agreement row compares the model with the
+column, both with the model's parameters from block runs of the extracted layout at the corner. The
+sequencer rows are its Icarus testbench and reset test and the stock OpenROAD flow, which no analog
+corner changes, so they are given once. Unless a row says otherwise, the figures are those of the CI
+run of 2026-12-21 on a clean clone (`.ci/run`, commit 969e1a8). The model and sequencer rows were added
+after it, and their figures come from `signoff sim` and `signoff run` of their benches on 2026-12-21.
 
 | Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 70 C) |
 |---|---|---|---|---|
@@ -82,9 +83,13 @@ SIGNOFF OPEN, with every analog configuration SIGNOFF PASS.
 | DDS loop phase margin, worse phase (dds_stability) | 60 deg | 81.8 deg | 81.2 deg | 82.0 deg |
 | Auto-zero loop phase margin (autozero_stability) | 45 deg | 89.7 deg | 82.8 deg | 90.8 deg |
 | Precharge against the replica level after one clock (precharge_settling) | 1 mV | 2.75 mV | 3.10 mV | 3.16 mV |
-| Frame-to-frame noise at vc (noise) | 600 uV | not measured, model not built | | |
-| Referred threshold, model against transistors (model_agreement) | 5 mV | not measured, model not built | | |
-| Sequencer bench, reset test, routing and slack (sequencer_*) | | not measured, bench and flow not written | | |
+| Frame-to-frame noise at vc, model estimate (noise) | 600 uV | 340 uV | 317 uV | 367 uV |
+| Referred threshold, model against transistors (model_agreement) | 5 mV | 3.8 mV | 4.1 mV | 4.7 mV |
+| Sequencer testbench failures (sequencer_bench) | 0 checks | 0 | | |
+| Sequencer outputs unknown after reset (sequencer_reset) | 0 outputs | 0 | | |
+| Sequencer routing and DRC violations (sequencer_routing) | 0 | 0 | | |
+| Sequencer worst setup slack, slow and fast Liberty corners, 5% derate (sequencer_setup) | 0 ns | 47.8 ns | | |
+| Sequencer worst hold slack, same (sequencer_hold) | 0 ns | 0.10 ns | | |
 | Static scene at 70 C, 8.17 ms frame (static_long_hot, stretch) | 0 events | no frame in range | no frame in range | no frame in range |
 
 The scene's errors are latch checks, not decisions. In every frame at every corner the scene read the
@@ -119,6 +124,43 @@ Two figures of the first cut, on the schematic, are kept because the design revi
 
 The gmin run shows what the design review found: the simulator's default gmin alone pulls a dark
 photodiode 147 mV further down in one frame at ff and 70 C.
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each
+must turn a passing check into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| swapped_polarity | the event decoding reads the polarity output the wrong way round | the measurement tests (pytest) |
+| dds_gain_halved | the DDS's nominal gain typed as 1 | the measurement tests (pytest) |
+| half_caps_plate | Caps drawn and netlisted at half its length, which roughly doubles the thresholds (and the model's) | row detect_140 |
+| dds_unit_swapped | one C1 unit of the DDS drawn as C2, for a gain of 1.33 | row dds_gain |
+| early_strobes | the sequencer unblanks the strobes one frame early | row sequencer_bench |
+| narrow_ccomp_plate | a Ccomp plate drawn 1 um narrower than its schematic | the pixel's LVS (signoff/pixel.toml) |
+
+## Model
+
+python/dobcol/model.py is the column's model, one function a relation: the capacitive division at vc,
+the thresholds referred to the photodiode with the offsets that the auto-zero leaves, the droop and
+dark current over a frame, and the frame-to-frame noise at vc. The model bench (`python3 -m
+dobcol.model_bench`, run by signoff at each corner) fills its parameters from block runs of the
+extracted layout and compares its thresholds with those that the threshold bench finds on the column.
+With the tt parameters of that bench, for example:
+
+```python
+from dobcol import model
+
+pixel = model.Pixel(caps=105.6e-15, ccomp=105.3e-15, c_total=226.8e-15, follower_gain=0.857,
+                    dvreject=0.084, injection=-1.60e-3, kick=1.51e-3, droop=-0.96e-3, frame=2e-3,
+                    slope=114.0, reset_noise=366e-6, follower_noise=273e-6, autozero_noise=199e-6,
+                    level_noise=44e-6)
+darker, brighter = model.referred_thresholds(pixel)  # 0.1055 V and 0.0902 V at pd
+noise = model.frame_noise(pixel)                     # 340e-6 V rms at vc
+```
+
+The datasheet (doc/datasheet.md) gives the column's ports, row timing and characteristics over the
+corners, with the main curves and the changes from the original design.
 
 ## Layout
 
