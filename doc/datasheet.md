@@ -162,7 +162,7 @@ the darker side and between 90 and 97 mV on the brighter side over the corners a
 ![Dark level and droop](dark_and_droop.png)
 
 A dark photodiode falls by 4.9 mV in a 2 ms frame at 27 C and by 377 mV (tt) to 448 mV (ff) at 70 C,
-doubling about every 7 C. The stored vc moves by less than 0.01 mV a frame up to 27 C and by 0.64 mV (tt)
+doubling about every 7 C. The stored vc moves by less than 0.01 mV a frame up to 27 C and by 0.63 mV (tt)
 to 0.72 mV (ff) at 70 C, against some 16 mV at vc between the band's edge and a 60 mV or a 140 mV step. This hold
 run reads vc at the same point of two rows a frame apart, with its own tighter tolerances (reltol 1e-6,
 gmin 1e-17), so it shows the leakage alone, where the model's hold run also holds the coupling of d.
