@@ -57,7 +57,10 @@ iphoto pd 0 pwl(0 {i_base} {change1} {i_base} {change1 + 1n} {i_bright} {change2
 * The scene judges decisions and DDS outputs to 10%, so a looser tolerance than the short benches'
 * serves, and it saves a third of the run time of 960 sequenced rows.
 .option reltol=3e-3
-.tran 100n {4*frame + first_row + 50*tclk} 0 2u
+* The first step after a long quiet one ends up at 2*trtol*reltol of it, where the truncation test
+* cannot see a jump, and a closed kit latch could land in its other state there. Holding the quiet
+* steps to 50 ns keeps that first step under 0.3 ns, and costs about a fifth more time points.
+.tran 100n {4*frame + first_row + 50*tclk} 0 50n
 
 .control
 save v(vdd) v(rs) v(stb_p) v(stb_m) v(latch_rst_n) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(dds_out) v(vref) v(xcol.col_aps)

@@ -125,7 +125,8 @@ specification, the plan and the repository. Its findings are R10 to R17.
      - serious
      - Every post script that reads the latches counts a change of C+ or C- with its strobe low as
        an error. Gear integration with trtol = 1 and the latches' extracted layout cured the short
-       benches, but the scene still shows flips at every corner, so its rows stay open. What was tried
+       benches. The scene's flips came in the first step after a quiet one, where the truncation test
+       passes a jump of any size, and a 50 ns step limit in the scene deck cured them. What was tried
        is in the design failure notes.
      - The scene, steps, static and threshold benches at every corner, and the crossing runs.
    * - R13

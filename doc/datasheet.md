@@ -242,12 +242,7 @@ just above the sink's compliance of 0.25 V.
 
 ## Not met
 
-Two figures of the column are not met, and both stand in signoff/pending with their figures.
-
-- The precharge leaves col_cmp 2.75 to 3.16 mV from the replica level at the end of its clock, against a
-  1 mV target of the column's own. Three attempts are in the design failure notes. The threshold bench
-  measures the thresholds with this error in place, so every threshold above includes it.
-- The scene bench, which runs the whole column with the co-simulated sequencer for five frames, decodes
-  every frame and DDS output right, but the simulation of the kit latches lets a closed latch change
-  state after a long time step. The bench counts each such change as an error, so the rows function_typ
-  and function stay open until that is cured in the simulation.
+One figure of the column is not met, and it stands in signoff/pending with its figure. The precharge
+leaves col_cmp 2.75 to 3.16 mV from the replica level at the end of its clock, against a 1 mV target of
+the column's own. Three attempts are in the design failure notes. The threshold bench measures the
+thresholds with this error in place, so every threshold above includes it.

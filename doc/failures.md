@@ -195,9 +195,33 @@ flip at any corner, but the scene had closed latches change state eight times ov
 (C- in blanked frames 0 and 1 at every corner, C- in frame 2 and C+ in frame 4 at ss). Each came right
 after a step of 96 to 250 ns, and the next strobe wrote the right value back, so every frame's decision
 and DDS output were right. The rows function_typ and function stay in signoff/pending until the flips
-are cured. A 50 ns step limit in the scene alone is the next attempt, because the scene already averages
-about 16 ns a step. One run of it at ss was started and stopped unfinished after 57 minutes, so the
-limit does cost time and its effect on the flips is not known.
+are cured. A 50 ns step limit in the scene alone was the next attempt.
+
+The scene's flips were then traced on shortened runs that reproduce the CI runs' flips exactly. Every
+flip came in the first step after a quiet step that ended on a sequencer edge (clock 30 of a row in the
+blanked frames, where cmp_en and cmp_lo fall, and just before a strobe opens in the others). In 27 of
+the 28 flips of the CI runs that first step h0 and the quiet step h1 before it gave h0/(h0 + h1) =
+2 trtol reltol (0.006 at the scene's reltol of 3e-3), which is where ngspice's truncation test passes a
+sudden jump of any size, so a rejected jump is retried at exactly the step where it passes. In that step
+the storage node of the closed latch rose from 0 to 1.66 V and its stack node a_654_47 to 3.2 V, while
+stb_m, latch_rst_n and D did not move. Why Newton's iteration reaches the other state there was not
+found. What was run (tt, the first 1575 us; ss and ff, their two blanked frames):
+
+| Options in the scene deck | Flips | Cost |
+|---|---|---|
+| as before (reltol 3e-3, steps up to 2 us) | tt 1, ss 17, ff 6 | |
+| Sparse 1.3 in place of KLU | ss 0, ff 1 at a new instant | |
+| bypass = 0, or trtol = 2 | the same flips, point for point | |
+| reltol 5e-3 | a flip at the predicted ratio (0.01) | |
+| reltol 1e-3 | 0 at tt, ss and ff | 60% more iterations |
+| 100 ns step limit | 0 at tt, ss and ff | 16% more iterations |
+| 50 ns step limit | 0 at tt, ss and ff | 20% more iterations |
+| 20 ns step limit | 0 at tt and ff | 37% more iterations |
+| 50 ns step limit, whole scene | tt: 0 flips and 0 wrong frames, 59 min on a loaded machine | 24% more points |
+
+The scene deck now holds its steps to 50 ns, which keeps the first step after a quiet one under 0.3 ns,
+below the shortest flip step seen (0.46 ns). The short benches keep the default reltol of 1e-3 and had
+no flip.
 
 ## Auto-zero edge coupled into the photodiode in the drawn pixel
 
