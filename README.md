@@ -65,12 +65,14 @@ layout. The noise row is the model's estimate and the model_agreement row compar
 column, both with the model's parameters from block runs of the extracted layout at the corner. The
 sequencer rows are its Icarus testbench and reset test and the stock OpenROAD flow, which no analog
 corner changes, so they are given once. Unless a row says otherwise, the figures are those of the CI
-run of 2026-12-21 on a clean clone (`.ci/run`, commit 969e1a8). The model and sequencer rows were added
-after it, and their figures come from `signoff sim` and `signoff run` of their benches on 2026-12-21.
+run of 2026-12-21 on a clean clone (`.ci/run`, commit b3d97cb, exit 0), in which `signoff run
+signoff/column.toml` ended SIGNOFF OPEN with only precharge_settling failing and listed in
+`signoff/pending`, its five planted faults were all caught, and every analog configuration ended SIGNOFF
+PASS.
 
 | Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 70 C) |
 |---|---|---|---|---|
-| Scene decoded wrongly (function_typ, function) | 0 frames | 2 | 4 | 2 |
+| Scene decoded wrongly (function_typ, function) | 0 frames | 0 | 0 | 0 |
 | 140 mV steps missed (detect_140) | 0 | 0 | 0 | 0 |
 | 60 mV steps flagged (reject_60) | 0 | 0 | 0 | 0 |
 | Same, ff at 1.62 V and 70 C (detect_140_low_supply, reject_60_low_supply) | 0 | | | 0 and 0 |
@@ -92,12 +94,13 @@ after it, and their figures come from `signoff sim` and `signoff run` of their b
 | Sequencer worst hold slack, same (sequencer_hold) | 0 ns | 0.10 ns | | |
 | Static scene at 70 C, 8.17 ms frame (static_long_hot, stretch) | 0 events | no frame in range | no frame in range | no frame in range |
 
-The scene's errors are latch checks, not decisions. In every frame at every corner the scene read the
-right event and polarity and a DDS output within 0.6% of its expected value where the difference lies in
-0 to 0.3 V, but closed latches changed state in the simulation with their strobe low, which every bench
-counts as an error (design failure notes). The precharge row is the column's own, and its three attempts
-are in the design failure notes. The stretch row has nothing to judge: over 8.17 ms at 70 C every judged
-pixel falls below the follower's range, which is the dark current's limit on the frame period.
+The scene reads the right event and polarity in every frame at every corner, with no closed latch
+changing state while its strobe is low, and a DDS output within 0.6% of its expected value where the
+difference lies in 0 to 0.3 V. Its deck holds the time step to 50 ns, because ngspice otherwise let a
+closed kit latch land in its other state in the first step after a quiet one (design failure notes).
+The precharge row is the column's own, and its three attempts are in the design failure notes. The
+stretch row has nothing to judge: over 8.17 ms at 70 C every judged pixel falls below the follower's
+range, which is the dark current's limit on the frame period.
 
 The applied thresholds at nominal process, found by the threshold bench with real comparisons at the row
 timing (`signoff sim` of the threshold bench at each corner without mismatch, on the extracted layout,
@@ -197,13 +200,17 @@ The slice, 15 um by 385 um, is `doc/slice.png` (`make pictures` draws both).
 
 | Run | Wall time on 8 cores |
 |---|---|
-| Scene bench, one corner, 960 sequenced rows, extracted netlists | about 50 min in CI, beside the other benches |
+| Scene bench, one corner, 960 sequenced rows, extracted netlists, 50 ns step limit | 60 min in CI, beside the other benches |
+| Model bench, one corner (threshold search and block runs) | about 10 min |
+| Sequencer flow (`make flow`) | about 3 min |
+| Datasheet curves (`make curves`) | 16 min on a loaded machine |
 | Threshold bench, 30 mismatch samples and the nominal run at tt | 21 min alone |
 | Crossing runs (`make crossings`) | 1 min |
-| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 51 min (3074 s); 61 min (3642 s) on the next commit, beside a scene run of another test |
+| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 75 min (4520 s), commit b3d97cb |
 
 The plan allowed 6 minutes for the scene bench at one corner and 30 minutes for CI. Both are over (see
-the design failure notes), and the scene at the three corners sets the length of CI.
+the design failure notes). The scene at the three corners sets the length of CI, and the planted faults,
+which rerun their rows after it, add about 12 minutes.
 
 ## Repository
 

@@ -9,8 +9,8 @@ analog value in the same row time. The technique is in-pixel temporal change det
 Camera With In-Pixel Temporal Change Detection and ADC" (IEEE Journal of Solid-State Circuits, 2007).
 
 A column is 15 um wide. It holds 240 pixel tiles of 15 um by 15 um above a column circuit 325 um long
-(threshold switch, comparator load and stage, event latches, DDS and bias). An array of 320 columns
-shares the row drivers, the sequencer, the bias generator and the three threshold levels.
+(threshold switch, comparator load and stage, event latches, DDS and bias). In an array the columns
+share the row drivers, the sequencer, the bias generator and the three threshold levels.
 
 ## How a frame works
 
@@ -31,8 +31,8 @@ integrated signal, which the DDS amplifies by 2 against vref.
 | 0 | 1 | 0 | 1 | cannot come from a working comparator; read as no change |
 
 For example, a pixel whose photodiode ends 140 mV higher than in the frame before lifts vc by about
-55 mV. That is more than the 37 mV that vcomp_hi adds, so both comparisons find vc above the trip level
-and the column reports a darker event.
+56 mV. That is more than the 39 mV that a vcomp step moves vc, so both comparisons find vc above the
+trip level and the column reports a darker event.
 
 ## Ports
 
@@ -46,7 +46,7 @@ and the column reports a darker event.
 | rst_n, rs, az | input, one set a row | rail to rail | photodiode reset, row select, auto-zero |
 | s, cmp_hi, cmp_lo, pre, cmp_en, stb_p, stb_m, latch_rst_n | input | rail to rail | from the row sequencer |
 | dds_out | output | vref + 2 (Vreset - Vaps), 0.4 to 1.0 V | settled by clock 49 |
-| event, polarity | output | rail to rail | valid from clock 30 to the next row's clock 15 |
+| event, polarity | output | rail to rail | valid from clock 30 to clock 14 of the next row |
 
 dVreject (84 mV) is the band times the follower gain at typical, so vcomp_hi and vcomp_lo must come from
 levels that do not track the corner. The inputs from the sequencer are buffered by sky130_fd_sc_hd
@@ -81,7 +81,7 @@ are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.
 and capacitors low). Min and max are over these corners unless a row says otherwise.
 
 Figures marked CI are from the CI run named in the README (`signoff run signoff/column.toml` on a clean
-clone), on the extracted layout.
+clone, commit b3d97cb), on the extracted layout.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -101,7 +101,7 @@ clone), on the extracted layout.
 | Auto-zero loop phase margin | | 82.8 | 89.7 | 90.8 | deg | CI, stability bench |
 | Precharge error at the end of its clock | from 0.2 V and from vdd | 2.75 | | 3.16 | mV | CI, precharge bench (limit 1 mV, not met) |
 
-The model bench reads its parameters from block runs of the extracted layout at each corner: AC runs at
+The model figures are from the same CI run. The model bench reads its parameters from block runs of the extracted layout at each corner: AC runs at
 10 kHz for the capacitances, operating points for the follower gain, a hold run for the charge that the
 auto-zero leaves and the change of vc over a frame, and .noise for each noise term. Its noise is an
 estimate, because the comparator is a clocked circuit and ngspice's devices are silent in transient.
@@ -114,7 +114,7 @@ estimate, because the comparator is a clocked circuit and ngspice's devices are 
 | Follower gain, 100 mV above the reference level | 0.857 | 0.850 | 0.848 | V/V |
 | vc step as az falls | -1.60 | -0.76 | -2.98 | mV |
 | az's kick into the photodiode | 1.51 | 1.39 | 2.57 | mV |
-| vc change over one frame, to the next precharge | -0.96 | -1.03 | -1.75 | mV |
+| vc change over one frame, to the next precharge | -0.96 | -1.03 | -1.76 | mV |
 | Dark photodiode fall over one frame | 5.2 | 0.23 | 450 | mV |
 | Darker threshold, model and column | 105.6 and 105.7 | 104.3 and 104.0 | 113.0 and 113.8 | mV |
 | Brighter threshold, model and column | 90.2 and 94.1 | 93.0 and 97.1 | 85.3 and 90.0 | mV |
@@ -187,7 +187,8 @@ schematic in netgen (the CI run named in the README).
 ## Changes from the original design
 
 The original design is a 90 by 90 array of nMOS-only pixels, 25.2 um square, in a 0.5 um CMOS process
-with two poly layers, at 3 V and 30 frames a second (the JSSC paper, Section II and Table I). The port to
+with two poly layers, at 3 V and 30 frames a second ("CMOS Camera With In-Pixel Temporal Change Detection and ADC",
+Section II and Table I). The port to
 SKY130 at 1.8 V changed five things.
 
 **Headroom at 1.8 V.** An nMOS reset leaves the photodiode a threshold below its gate. At ss and 1.62 V
@@ -202,18 +203,19 @@ they are MIM capacitors (cap_mim_m3_1) on metal 3 and 4, stacked over the pixel'
 the photodiode.
 
 **Switch leakage when hot.** The original lost charge on its capacitors through the junctions of its
-switches in bright light and moved Vcomp to make up for the leakage on the storage capacitor (the JSSC
-paper, Section III-C, and the ISSCC paper). Over 0 to 70 C the junction and subthreshold leakage is far
-larger. The auto-zero switch is a T-switch whose midpoint is pulled to vdd while it is off, so the device
-on vc sees a negative gate drive, the diffusions on vc are the smallest the layout allows, and metal
-covers them against light. The droop of vc over a frame is in the table above. The benches set the
-simulator's gmin to 1e-15 S, because its default would leak more than vc can afford.
+switches in bright light and moved Vcomp to make up for the leakage on the storage capacitor ("CMOS
+Camera With In-Pixel Temporal Change Detection and ADC", Section III-C, and "Temporal Threshold Change
+Detection Imager", ISSCC 2005). Over 0 to 70 C the junction and subthreshold leakage is far larger
+here. The auto-zero switch is a T-switch whose midpoint is pulled to vdd while it is off, so the device
+on vc sees a negative gate drive, and metal covers the vc diffusion against light. The droop of vc over
+a frame is in the curves above. The benches set the simulator's gmin to 1e-15 S, because its default
+would leak more than vc can afford.
 
 **Comparator gain.** The original comparator has 50 dB of gain and drives the column line itself, which
-the paper names as its main speed limit (Section IV). Here the in-pixel device works in weak inversion
-into a cascoded pMOS load, col_cmp is precharged to the auto-zero level from a replica before each
-comparison, and a gain stage in the column decides on a swing of some 30 mV, so a 140 mV step reaches the
-latch within 0.2 us at ss.
+the paper names as its main speed limit (Section IV, Limitations and Scalability). Here the in-pixel
+device works in weak inversion into a cascoded pMOS load, col_cmp is precharged to the auto-zero level
+from a replica before each comparison, and a gain stage in the column decides on a swing of some 30 mV,
+so a 140 mV step reaches the latch within 0.2 us at ss.
 
 **Shorter frame.** The frame is 2 ms, against 33 ms in the original. At 70 C the dark current moves a
 dark photodiode by hundreds of millivolts in a frame (table above), so a frame much longer than 2 ms
