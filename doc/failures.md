@@ -217,7 +217,7 @@ found. What was run (tt, the first 1575 us; ss and ff, their two blanked frames)
 | 100 ns step limit | 0 at tt, ss and ff | 16% more iterations |
 | 50 ns step limit | 0 at tt, ss and ff | 20% more iterations |
 | 20 ns step limit | 0 at tt and ff | 37% more iterations |
-| 50 ns step limit, whole scene | tt: 0 flips and 0 wrong frames, 59 min on a loaded machine | 24% more points |
+| 50 ns step limit, whole scene | 0 flips and 0 wrong frames at tt, ss and ff, in single runs and in the CI run of commit b3d97cb | 24% more points, 60 min a corner in CI |
 
 The scene deck now holds its steps to 50 ns, which keeps the first step after a quiet one under 0.3 ns,
 below the shortest flip step seen (0.46 ns). The short benches keep the default reltol of 1e-3 and had
