@@ -9,29 +9,17 @@ module sequencer_reset_tb;
   localparam int WatchedClocks = 3 * 50;
   localparam int Lines = 12;
 
-  logic clk = 1'b0;
   logic reset_n;
   logic [Lines-1:0] lines;
   logic [Lines-1:0] seen_unknown = '0;
 
-  sequencer dut (
-      .clk(clk),
-      .reset_n(reset_n),
-      .s(lines[11]),
-      .cmp_hi(lines[10]),
-      .cmp_lo(lines[9]),
-      .pre(lines[8]),
-      .cmp_en(lines[7]),
-      .stb_p(lines[6]),
-      .stb_m(lines[5]),
-      .latch_rst_n(lines[4]),
-      .rs(lines[3]),
-      .az(lines[2]),
-      .rst_n(lines[1]),
-      .idle_rst_n(lines[0])
+  // The co-simulation wrapper, with its own 6 MHz clock, so its line order is checked too
+  sequencer_cosim dut (
+      .control(reset_n),
+      .lines(lines)
   );
 
-  always #(PeriodNs / 2.0) clk = ~clk;
+  wire clk = dut.clk;
 
   task automatic look();
     for (int line = 0; line < Lines; line++)

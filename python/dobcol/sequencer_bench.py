@@ -8,8 +8,9 @@ import sys
 from pathlib import Path
 
 BENCHES = {
-    "sequencer_tb": (["rtl/sequencer.sv", "tb/sequencer_tb.sv"], "failures"),
-    "sequencer_reset_tb": (["rtl/sequencer.sv", "tb/sequencer_reset_tb.sv"], "unknown_after_reset"),
+    "sequencer_tb": (["rtl/sequencer.sv", "tb/sequencer_cosim.sv", "tb/sequencer_tb.sv"], "failures"),
+    "sequencer_reset_tb": (["rtl/sequencer.sv", "tb/sequencer_cosim.sv", "tb/sequencer_reset_tb.sv"],
+                           "unknown_after_reset"),
 }
 SHOWN_MISMATCHES = 5
 
