@@ -68,7 +68,8 @@ corner changes, so they are given once. Unless a row says otherwise, the figures
 run of 2026-12-21 on a clean clone (`.ci/run`, commit b3d97cb, exit 0), in which `signoff run
 signoff/column.toml` ended SIGNOFF OPEN with only precharge_settling failing and listed in
 `signoff/pending`, its five planted faults were all caught, and every analog configuration ended SIGNOFF
-PASS.
+PASS. CI on commit 814d728 (the sequencer's testbenches moved onto the co-simulation wrapper) gave
+the same figures and verdicts, exit 0.
 
 | Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 70 C) |
 |---|---|---|---|---|
@@ -206,7 +207,7 @@ The slice, 15 um by 385 um, is `doc/slice.png` (`make pictures` draws both).
 | Datasheet curves (`make curves`) | 16 min on a loaded machine |
 | Threshold bench, 30 mismatch samples and the nominal run at tt | 21 min alone |
 | Crossing runs (`make crossings`) | 1 min |
-| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 75 min (4520 s), commit b3d97cb |
+| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 75 min (4520 s) on commit b3d97cb; 67 min (3993 s) on commit 814d728 |
 
 The plan allowed 6 minutes for the scene bench at one corner and 30 minutes for CI. Both are over (see
 the design failure notes). The scene at the three corners sets the length of CI, and the planted faults,
