@@ -14,9 +14,15 @@ build/setup.done: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
 	mkdir -p build && touch $@
 
-tables:
-	$(PYTHON) tables/make_gmid.py
-	$(PYTHON) tables/make_comparator_delay.py
+# The sizing tables are built in build/tables/, and sign-off holds the committed copies in tables/
+# equal to them, so copy them over after a cell or the kit changes
+tables: build/tables/done
+
+build/tables/done: tables/make_gmid.py tables/make_comparator_delay.py $(wildcard cells/*.spice)
+	mkdir -p build/tables
+	$(PYTHON) tables/make_gmid.py --out build/tables
+	$(PYTHON) tables/make_comparator_delay.py --out build/tables/comparator_delay.csv
+	touch $@
 
 rtl: build/rtl/sequencer_cosim.vvp
 
@@ -64,7 +70,7 @@ check: test signoff
 
 # The drawn cells' configurations run beside the column's, which sets the time. Each log is printed
 # whole once all have finished, and any verdict other than PASS or OPEN fails the target.
-signoff: rtl layout
+signoff: rtl tables layout
 	mkdir -p build/logs
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \

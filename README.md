@@ -45,7 +45,8 @@ Two commands do all the set-up on a fresh machine of the project's kind (ngspice
 `make scene CORNER=ss` runs another corner. `make layout` writes every cell's GDS to `build/gds/`,
 `make pictures` redraws the layout pictures in `doc/`, `make crossings` runs each block's shortest bench
 at the crossings of the operating ranges (doc/crossings.md), and `make tables` regenerates the sizing
-tables. CI (`.ci/run`) installs what it uses, builds from source, runs `make check` and prints
+tables in `build/tables/`. Sign-off requires the committed copies in `tables/` to equal them, so copy
+them over after a cell or the kit changes. CI (`.ci/run`) installs what it uses, builds from source, runs `make check` and prints
 `signoff/pending`.
 
 The configurations are `signoff/column.toml` (kind models), which holds every row of the specification
