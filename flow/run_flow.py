@@ -22,8 +22,6 @@ link_design sequencer
 read_sdc {sdc}
 set_propagated_clock [all_clocks]
 read_spef {results}/6_final.spef
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
 check_setup -verbose
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
