@@ -162,9 +162,11 @@ specification, the plan and the repository. Its findings are R10 to R17.
    * - R17
      - The scene bench takes 22 to 26 minutes a corner and sets the length of CI.
      - serious budget
-     - One recorded attempt to cut its time (design failure notes), and the analog configurations
-       run beside the models configuration in CI.
-     - The CI time in the README.
+     - The analog configurations run beside the models configuration in CI. Six recorded attempts to
+       cut the scene's time (design failure notes) left it at 60 minutes a corner on the extracted
+       netlists with the step limit of R12, because the looser charge tolerances brought back latch
+       flips. Not met.
+     - The CI time in the README, and a row of signoff/pending.
 
 Cases from a second review of the plan
 --------------------------------------

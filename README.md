@@ -204,15 +204,18 @@ The slice, 15 um by 385 um, is `doc/slice.png` (`make pictures` draws both).
 |---|---|
 | Scene bench, one corner, 960 sequenced rows, extracted netlists, 50 ns step limit | 60 min in CI, beside the other benches |
 | Model bench, one corner (threshold search and block runs) | about 10 min |
-| Sequencer flow (`make flow`) | about 3 min |
+| Sequencer flow (`make flow`) | about 5 min |
+| Sizing tables (`make tables`) | 3 min |
 | Datasheet curves (`make curves`) | 16 min on a loaded machine |
 | Threshold bench, 30 mismatch samples and the nominal run at tt | 21 min alone |
 | Crossing runs (`make crossings`) | 1 min |
 | CI (`.ci/run`), whole, on a clean clone with an empty HOME | 75 min (4520 s) on commit b3d97cb; 67 min (3993 s) on commit 814d728 |
 
-The plan allowed 6 minutes for the scene bench at one corner and 30 minutes for CI. Both are over (see
-the design failure notes). The scene at the three corners sets the length of CI, and the planted faults,
-which rerun their rows after it, add about 12 minutes.
+The plan allowed 6 minutes for the scene bench at one corner and 30 minutes for CI. Both are over, and
+CI's length is listed in `signoff/pending`. The scene at the three corners sets the length of CI, and the
+planted faults, which rerun their rows after it, add about 12 minutes. The design failure notes hold the
+attempts to shorten the scene, the last two with a looser charge tolerance, which brought back a latch
+flip at one corner each.
 
 ## Repository
 

@@ -120,6 +120,28 @@ latch flips) and the extracted netlists more than made up for it: the scene at t
 the schematic under load, and on the extracted netlists it had not finished after 40 minutes. Its
 limit is now 90 minutes, and CI took 51 minutes (3074 s) on 8 cores, over the 40 minutes aimed at.
 
+With the 50 ns step limit (see the latch flips below) the scene takes 60 minutes a corner in CI. A
+profile of its first 60 rows at tt (reltol 3e-3, chgtol 1e-16) gave 706 accepted and 223 rejected time
+points a row, about 3.1 Newton iterations a point and 70% of the time in device evaluation. About 165
+points a row come from the step limit and the rest from the seven groups of line edges, at 60 to 100
+points each with steps from 10 ps to 1 ns. The charge tolerance sets the error bound on every node of
+the column, because their charges are far below chgtol/reltol, so it was the next thing tried. trtol
+moved nothing (2 and 7 gave the same points as 1 under Gear). What was run, whole scenes on the
+extracted netlists, three corners side by side:
+
+| Option in the scene deck | Points a row (first 60 rows, tt) | Whole scene | Latch flips |
+|---|---|---|---|
+| chgtol 1e-16 (kept) | 706 | 60 min a corner in CI | 0 at tt, ss and ff |
+| chgtol 1e-15 | 497 | 67 to 69 min a corner, 550 000 points | C- at tt in blanked frame 1 |
+| chgtol 1e-14 | 303 | 30 to 34 min a corner | C- at ss in frame 3, in a 0.59 ns step right after a 14.4 ns one that ended where stb_m's bridge edge began, 5 ns before the strobe opened |
+| bypass = 1 | 746 | not run | not known |
+
+With chgtol 1e-14 the frame's decision and DDS output were still right, because the strobe wrote the
+latch again, but the flip is an error in the rows as they stand. Device bypass took about a fifth off the
+time of each iteration in the 60-row run, and was not taken further, because it skips the evaluation of
+devices on slowly moving nodes such as the floating gate. The scene keeps chgtol = 1e-16, and CI's length
+stays over its aim and is listed in signoff/pending.
+
 ## Strobe glitch at power-up in the scene
 
 The first full sign-off run counted one wrong frame at every corner although every frame was decoded
