@@ -202,18 +202,25 @@ The slice, 15 um by 385 um, is `doc/slice.png` (`make pictures` draws both).
 
 | Run | Wall time on 8 cores |
 |---|---|
-| Scene bench, one corner, 960 sequenced rows, extracted netlists, 50 ns step limit | 60 min in CI, beside the other benches |
+| Scene bench, one corner, 960 sequenced rows, extracted netlists, 50 ns step limit | 60 min in CI, beside the other benches; over 90 min in CI on a 2 GHz machine |
 | Model bench, one corner (threshold search and block runs) | about 10 min |
 | Sequencer flow (`make flow`) | about 5 min |
 | Sizing tables (`make tables`) | 3 min |
 | Datasheet curves (`make curves`) | 16 min on a loaded machine |
 | Threshold bench, 30 mismatch samples and the nominal run at tt | 21 min alone |
 | Crossing runs (`make crossings`) | 1 min |
-| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 75 min (4520 s) on commit b3d97cb; 67 min (3993 s) on commit 814d728 |
+| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 75 min (4520 s) on commit b3d97cb; 67 min (3993 s) on commit 814d728; 117 min (7042 s) on commit 7a8d0f6 on a 2 GHz machine, failed (see below) |
 
 The plan allowed 6 minutes for the scene bench at one corner and 30 minutes for CI. Both are over, and
 CI's length is listed in `signoff/pending`. The scene at the three corners sets the length of CI, and the
-planted faults, which rerun their rows after it, add about 12 minutes. The design failure notes hold the
+planted faults, which rerun their rows after it, add 12 to 23 minutes.
+
+CI on commit 7a8d0f6 ran on a machine of eight 2 GHz cores and exited with an error. The scene bench
+had not finished after its 90-minute time-out at any corner, so function_typ and function gave no value.
+Every other row was as in the table above, precharge_settling failed as listed, the five planted faults
+were caught (in 23 minutes), the committed sizing tables equalled their generators' output, and all nine
+analog configurations ended SIGNOFF PASS. The scene's time-out is now 150 minutes. CI has not been run
+whole since that change. The design failure notes hold the
 attempts to shorten the scene, the last two with a looser charge tolerance, which brought back a latch
 flip at one corner each.
 
