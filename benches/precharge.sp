@@ -61,6 +61,25 @@ meas tran end_low find v(xcol.col_cmp) when v(pre)=$&half fall=1
 meas tran vaz_high find v(xcol.xstage.vaz) at=7.99u
 meas tran start_high find v(xcol.col_cmp) at=7.99u
 meas tran end_high find v(xcol.col_cmp) when v(pre)=$&half fall=2
+
+* load bias lines and the active pixel's vc
+meas tran vbp_start_low_v find v(xcol.vbp) at=4.99u
+meas tran vbpc_start_low_v find v(xcol.vbpc) at=4.99u
+meas tran vc_start_low_v find v(xcol.xpix.vc) at=4.99u
+meas tran vbp_end_low_v find v(xcol.vbp) when v(pre)=$&half fall=1
+meas tran vbpc_end_low_v find v(xcol.vbpc) when v(pre)=$&half fall=1
+meas tran vc_end_low_v find v(xcol.xpix.vc) when v(pre)=$&half fall=1
+meas tran vbp_start_high_v find v(xcol.vbp) at=7.99u
+meas tran vbpc_start_high_v find v(xcol.vbpc) at=7.99u
+meas tran vc_start_high_v find v(xcol.xpix.vc) at=7.99u
+meas tran vbp_end_high_v find v(xcol.vbp) when v(pre)=$&half fall=2
+meas tran vbpc_end_high_v find v(xcol.vbpc) when v(pre)=$&half fall=2
+meas tran vc_end_high_v find v(xcol.xpix.vc) when v(pre)=$&half fall=2
+let vbpc_step_low_mv = 1000*(vbpc_end_low_v - vbpc_start_low_v)
+let vbpc_step_high_mv = 1000*(vbpc_end_high_v - vbpc_start_high_v)
+let vbp_step_high_mv = 1000*(vbp_end_high_v - vbp_start_high_v)
+let vc_memory_mv = 1000*(vc_end_high_v - vc_end_low_v)
+
 let from_low_mv = 1000*(end_low - vaz_low)
 let from_high_mv = 1000*(end_high - vaz_high)
 let memory_mv = 1000*(end_high - end_low)
@@ -71,5 +90,15 @@ echo "from_low_mv = $&from_low_mv"
 echo "from_high_mv = $&from_high_mv"
 echo "memory_mv = $&memory_mv"
 echo "error_mv = $&error_mv"
+echo "vbp_end_low_v = $&vbp_end_low_v"
+echo "vbp_end_high_v = $&vbp_end_high_v"
+echo "vbpc_end_low_v = $&vbpc_end_low_v"
+echo "vbpc_end_high_v = $&vbpc_end_high_v"
+echo "vc_end_low_v = $&vc_end_low_v"
+echo "vc_end_high_v = $&vc_end_high_v"
+echo "vbpc_step_low_mv = $&vbpc_step_low_mv"
+echo "vbpc_step_high_mv = $&vbpc_step_high_mv"
+echo "vbp_step_high_mv = $&vbp_step_high_mv"
+echo "vc_memory_mv = $&vc_memory_mv"
 .endc
 .end

@@ -11,6 +11,9 @@ NAME = "column_bias"
 # follower sink units; the sink can be widened by raising this alone
 SINK_UNITS = 3
 
+# units of the vbp diode and of its sink, a multiple of three
+VBP_UNITS = 6
+
 ROW_GAP = 0.9
 
 TRACKS = {"col_aps": 2.0, "ibias": 2.8, "vbn": 3.6, "vbp": 4.4, "vbnc": 5.6, "vbpc": 6.4}
@@ -60,9 +63,9 @@ def build():
     d.rect(cell, "met1", jumper_x - 0.115, drain[1], drain[2], drain[3])
     wiring.connect("vbnc", drain)
 
-    # diode of vbn and the sink units, two a row beside it
+    # diode of vbn, the follower sink and the vbp sink, two units a row beside it
     x0 = 3.0
-    units = ["vbn"] + ["col_aps"] * SINK_UNITS
+    units = ["vbn"] + ["col_aps"] * SINK_UNITS + ["vbp"] * VBP_UNITS
     y = band
     for row in range(0, len(units), 2):
         pair = units[row:row + 2]
@@ -77,22 +80,15 @@ def build():
                right + d.IMPLANT_ENCLOSURE, y + UNIT_W + d.IMPLANT_ENCLOSURE)
         y += row_pitch
 
-    # vbpc sink
-    sink_pc = d.transistor(cell, "nfet_01v8", x0, y, UNIT_W, 10.0)
-    low, middle, high = d.levels(y)
-    wiring.connect("vss", sink_pc.source[0], low)
-    wiring.connect("vbpc", sink_pc.drain[0], high)
-    wiring.connect("vbn", sink_pc.gate)
-    y += row_pitch
-
-    # tie between ibias and vbp
-    tie = d.transistor(cell, "nfet_01v8", x0, y + 0.3, 0.42, 1.0)
-    wiring.connect("vbp", tie.source[0], y - 0.2)
-    wiring.connect("ibias", tie.drain[0])
-    wiring.connect("vdd", tie.gate)
-    if y + 0.3 + 0.42 + 0.52 + 0.5 > diode_nc.drain[0][1]:
-        raise SystemExit("the sink rows reach the vbnc strap of the long diode")
-    top_n = diode_nc.diffusion[3] + d.GATE_END_CAP
+    # vbpc sink, two rows
+    for _ in range(2):
+        sink_pc = d.transistor(cell, "nfet_01v8", x0, y, UNIT_W, 10.0)
+        low, middle, high = d.levels(y)
+        wiring.connect("vss", sink_pc.source[0], low)
+        wiring.connect("vbpc", sink_pc.drain[0], high)
+        wiring.connect("vbn", sink_pc.gate)
+        y += row_pitch
+    top_n = max(diode_nc.diffusion[3] + d.GATE_END_CAP, sink_pc.extent[3])
 
     # second substrate tap, within latch-up reach of the upper nMOS
     upper = wiring.strip("p", "vss", d.snap(top_n + 0.6))
@@ -103,26 +99,41 @@ def build():
     well_tap = wiring.strip("n", "vdd", y)
     y = well_tap["tap"][3] + 0.7
 
-    # reference diode and the vbn mirror in one diffusion: xref, xref, xmirror_n
+    # input diode and the vbn mirror in one diffusion: xref, xref, xmirror_n
     mirror = d.transistor(cell, "pfet_01v8", 0.935, y, UNIT_W, UNIT_L, fingers=3)
     low, middle, high = d.levels(y)
     for column in mirror.source:
         wiring.connect("vdd", column, low)
     wiring.connect("ibias", mirror.drain[0], middle)
     wiring.connect("vbn", mirror.drain[1], high)
-    wiring.connect("vbp", mirror.gate)
+    wiring.connect("ibias", mirror.gate)
     y += row_pitch
+
+    # vbp diode, three fingers a row
+    for _ in range(VBP_UNITS // 3):
+        diode_p = d.transistor(cell, "pfet_01v8", 0.935, y, UNIT_W, UNIT_L, fingers=3)
+        low, middle, high = d.levels(y)
+        for column in diode_p.source:
+            wiring.connect("vdd", column, low)
+        for column in diode_p.drain:
+            wiring.connect("vbp", column, high)
+        wiring.connect("vbp", diode_p.gate)
+        y += row_pitch
+
+    # second well tap, within latch-up reach of the upper pMOS
+    well_tap = wiring.strip("n", "vdd", y)
+    y = well_tap["tap"][3] + 0.7
 
     # vbnc source
     source_nc = d.transistor(cell, "pfet_01v8", 0.935, y, UNIT_W, 8.0)
     low, middle, high = d.levels(y)
     wiring.connect("vdd", source_nc.source[0], low)
     wiring.connect("vbnc", source_nc.drain[0], high)
-    wiring.connect("vbp", source_nc.gate)
+    wiring.connect("ibias", source_nc.gate)
     y += row_pitch
 
     # long diode of vbpc
-    diode_pc = d.transistor(cell, "pfet_01v8", 0.935, y + 0.3, 0.42, 11.0)
+    diode_pc = d.transistor(cell, "pfet_01v8", 0.935, y + 0.3, 0.42, 5.5)
     wiring.connect("vdd", diode_pc.source[0], y - 0.2)
     wiring.connect("vbpc", diode_pc.drain[0])
     wiring.connect("vbpc", diode_pc.gate)
