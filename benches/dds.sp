@@ -1,109 +1,44 @@
-DDS gain from differences of 0 to 0.3 V at col_aps
+* DDS gain from the active pixel over eight rows of the column (body of the dds bench)
+* The column reads its active pixel in every row, a frame of one row, because the DDS takes both of its
+* samples inside one row time and does not depend on the frame period. Row 0 is dark and lets the column
+* settle. The photocurrents light1 to light7 are set by dobcol.dds_bench at each corner.
+.param frame_period = {50/6e6}
 
-.param tclk = {1/6e6}
-.param trow = {50*tclk}
+.include benches/supplies.spice
+.include benches/row_drive.spice
 
-* supplies
-Vdd vdd 0 {vdd}
-Vss vss 0 0
+.include cells/column.spice
+xcol vdd vss ibias vref vcomp_rest vcomp_hi vcomp_lo pd pd_idle rst_n rs az idle_rst_n
++ s cmp_hi cmp_lo pre cmp_en stb_p stb_m latch_rst_n dds_out event polarity c_plus c_minus column
+cload_dds dds_out 0 1p
 
-* shared bias
-Ibias ibias 0 1u
-Xbias vdd vss ibias col_aps vbn vbp vbnc vbpc column_bias
+* light of each read
+* Read k is lit from half a clock before its row to clock 36, so pd is still at the sample (clock 38) and
+* from the reset to the read (clocks 43 to 49). A one-row integration otherwise ramps col_aps 240 times
+* faster than a 2 ms frame would, and the OTA's tracking lag would show up as gain error.
+.param on_lead = {0.5*tclk}
+.param off_at = {36*tclk}
+iphoto pd 0 pwl(0 0
++ {row_start + frame - on_lead} 0 {row_start + frame - on_lead + 1n} {light1}
++ {row_start + frame + off_at} {light1} {row_start + frame + off_at + 1n} 0
++ {row_start + 2*frame - on_lead} 0 {row_start + 2*frame - on_lead + 1n} {light2}
++ {row_start + 2*frame + off_at} {light2} {row_start + 2*frame + off_at + 1n} 0
++ {row_start + 3*frame - on_lead} 0 {row_start + 3*frame - on_lead + 1n} {light3}
++ {row_start + 3*frame + off_at} {light3} {row_start + 3*frame + off_at + 1n} 0
++ {row_start + 4*frame - on_lead} 0 {row_start + 4*frame - on_lead + 1n} {light4}
++ {row_start + 4*frame + off_at} {light4} {row_start + 4*frame + off_at + 1n} 0
++ {row_start + 5*frame - on_lead} 0 {row_start + 5*frame - on_lead + 1n} {light5}
++ {row_start + 5*frame + off_at} {light5} {row_start + 5*frame + off_at + 1n} 0
++ {row_start + 6*frame - on_lead} 0 {row_start + 6*frame - on_lead + 1n} {light6}
++ {row_start + 6*frame + off_at} {light6} {row_start + 6*frame + off_at + 1n} 0
++ {row_start + 7*frame - on_lead} 0 {row_start + 7*frame - on_lead + 1n} {light7}
++ {row_start + 7*frame + off_at} {light7} {row_start + 7*frame + off_at + 1n} 0)
 
-* s high for clocks 0 to 38 of every row
-Vs s_source 0 PULSE({vdd} 0 {38*tclk} 2n 2n {12*tclk-2n} {trow})
-Xs_buffer s_source vss vss vdd vdd s sky130_fd_sc_hd__buf_2
-
-* reference
-Vref vref_source 0 0.4
-Rref vref_source vref 10k
-Cref vref 0 1p
-
-* Pixel follower at its integrated level, then up by d at the reset (clock 39).
-* One row for each d: 0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3 V.
-Vbase aps_base 0 {vdd-1.14}
-Vstep aps_source aps_base PWL(0 0
-+ {0*trow+39*tclk} 0     {0*trow+39*tclk+20n} 0     {1*trow} 0     {1*trow+20n} 0
-+ {1*trow+39*tclk} 0     {1*trow+39*tclk+20n} 0.05  {2*trow} 0.05  {2*trow+20n} 0
-+ {2*trow+39*tclk} 0     {2*trow+39*tclk+20n} 0.1   {3*trow} 0.1   {3*trow+20n} 0
-+ {3*trow+39*tclk} 0     {3*trow+39*tclk+20n} 0.15  {4*trow} 0.15  {4*trow+20n} 0
-+ {4*trow+39*tclk} 0     {4*trow+39*tclk+20n} 0.2   {5*trow} 0.2   {5*trow+20n} 0
-+ {5*trow+39*tclk} 0     {5*trow+39*tclk+20n} 0.25  {6*trow} 0.25  {6*trow+20n} 0
-+ {6*trow+39*tclk} 0     {6*trow+39*tclk+20n} 0.3   {7*trow} 0.3)
-* follower output resistance near 1/gm at 1.5 uA, column line estimate
-Raps aps_source col_aps 40k
-Ccolumn col_aps 0 1p
-
-Xdut vdd vss col_aps vref s dds_out vbn vbp vbnc vbpc dds
-
-* next stage
-Cload dds_out 0 1p
-
-.save v(col_aps) v(dds_out)
+.tran 100n {row_start + 8*frame} 0 100n
 
 .control
-tran 2n 58.4u
-let tclk = 1/6e6
-let trow = 50*tclk
-let aps_low = vector(7)
-let aps_high = vector(7)
-let out = vector(7)
-
-* sample each row just before s falls and at the read clock
-let k = 0
-while k < 7
-  let t_low = k*trow + 37.5*tclk
-  let t_read = k*trow + 49*tclk
-  let aps_before_v = 1e9
-  let aps_after_v = 1e9
-  let out_read_v = 1e9
-  meas tran aps_before_v find v(col_aps) at=$&t_low
-  meas tran aps_after_v find v(col_aps) at=$&t_read
-  meas tran out_read_v find v(dds_out) at=$&t_read
-  let aps_low[k] = aps_before_v
-  let aps_high[k] = aps_after_v
-  let out[k] = out_read_v
-  let k = k + 1
-end
-
-* a measure that found no sample leaves its 1e9 behind
-if vecmax(aps_low) + vecmax(aps_high) + vecmax(out) > 1e8
-  echo "Error: a row was not sampled"
-else
-
-  * gain of each difference against the 0 V row
-  let difference = aps_high - aps_low
-  let gain = vector(6)
-  let k = 1
-  while k < 7
-    let gain[k-1] = (out[k] - out[0]) / difference[k]
-    let k = k + 1
-  end
-  let error_pct = (gain/2 - 1) * 100
-  let worst = vecmax(error_pct)
-  if -vecmin(error_pct) > vecmax(error_pct)
-    let worst = vecmin(error_pct)
-  end
-
-  let out_zero = out[0]
-  let gain_050mv = gain[0]
-  let gain_100mv = gain[1]
-  let gain_150mv = gain[2]
-  let gain_200mv = gain[3]
-  let gain_250mv = gain[4]
-  let gain_300mv = gain[5]
-  let difference_max = difference[6]
-  echo "dds_out_zero_v = $&out_zero"
-  echo "difference_max_v = $&difference_max"
-  echo "gain_050mv = $&gain_050mv"
-  echo "gain_100mv = $&gain_100mv"
-  echo "gain_150mv = $&gain_150mv"
-  echo "gain_200mv = $&gain_200mv"
-  echo "gain_250mv = $&gain_250mv"
-  echo "gain_300mv = $&gain_300mv"
-  echo "gain_error_pct = $&worst"
-end
+save v(vdd) v(rs) v(s) v(pd) v(vref) v(dds_out) v(xcol.col_aps)
+run
+let col_aps = v(xcol.col_aps)
+write {raw} v(vdd) v(rs) v(s) v(pd) v(vref) v(dds_out) col_aps
 .endc
-
-.end

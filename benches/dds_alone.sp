@@ -19,8 +19,7 @@ Xs_buffer s_source vss vss vdd vdd s sky130_fd_sc_hd__buf_2
 
 * reference
 Vref vref_source 0 0.4
-Rref vref_source vref 10k
-Cref vref 0 1p
+Rref vref_source vref 500
 
 * Pixel follower at its integrated level, then up by d at the reset (clock 39).
 * One row for each d: 0, 0.1, 0.2, 0.3 V.

@@ -17,8 +17,7 @@ Xs_buffer s_source vss vss vdd vdd s sky130_fd_sc_hd__buf_2
 
 * reference
 Vref vref_source 0 0.4
-Rref vref_source vref 10k
-Cref vref 0 1p
+Rref vref_source vref 500
 
 * follower at its integrated level, then up by 25 mV more in each row at the reset (clock 39)
 Vbase aps_base 0 {vdd-1.14}

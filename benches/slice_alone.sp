@@ -2,10 +2,15 @@ Slice supply current at rest, tile 1 selected and every tile auto-zeroed
 
 vsupply vdd 0 {vdd}
 iibias ibias 0 1u
-vvref vref 0 0.4
-vrest vcomp_rest 0 0.3
-vhigh vcomp_hi 0 0.384
-vlow vcomp_lo 0 0.216
+* references through the same 500 Ohm as in the column benches
+vvref vref_source 0 0.4
+rvref vref_source vref 500
+vrest rest_source 0 0.3
+rrest rest_source vcomp_rest 500
+vhigh high_source 0 0.384
+rhigh high_source vcomp_hi 500
+vlow low_source 0 0.216
+rlow low_source vcomp_lo 500
 
 * tile 1 drives the column lines; auto-zero on in every tile gives vc a level
 vpd0 pd0 0 1.5

@@ -10,8 +10,7 @@ Vss vss 0 0
 Vs_high s_high_source 0 {vdd}
 Xs_high_buffer s_high_source vss vss vdd vdd s_high sky130_fd_sc_hd__buf_2
 Vref_sample vref_sample_source 0 0.4 AC 1
-Rref_sample vref_sample_source vref_sample 10k
-Cref_sample vref_sample 0 1p
+Rref_sample vref_sample_source vref_sample 500
 Vaps_sample aps_sample_source 0 {vdd-1.2}
 Raps_sample aps_sample_source col_aps_sample 40k
 Ccolumn_sample col_aps_sample 0 1p
@@ -24,8 +23,7 @@ Cload_sample out_sample 0 1p
 Vs_low s_low_source 0 0
 Xs_low_buffer s_low_source vss vss vdd vdd s_low sky130_fd_sc_hd__buf_2
 Vref_hold vref_hold_source 0 0.4
-Rref_hold vref_hold_source vref_hold 10k
-Cref_hold vref_hold 0 1p
+Rref_hold vref_hold_source vref_hold 500
 Vaps_hold aps_hold_source 0 {vdd-1.2} AC 1
 Raps_hold aps_hold_source col_aps_hold 40k
 Ccolumn_hold col_aps_hold 0 1p

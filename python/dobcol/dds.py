@@ -33,3 +33,18 @@ def gain_error(differences, outputs):
         if worst is None or abs(error) > abs(worst):
             worst = error
     return worst
+
+
+def zero_output(differences, outputs):
+    """dds_out at zero difference, from a least-squares line through every read."""
+    if len(differences) != len(outputs) or len(differences) < 2:
+        raise ValueError("need matching differences and outputs, at least two of each")
+    count = len(differences)
+    mean_difference = sum(differences) / count
+    mean_output = sum(outputs) / count
+    spread = sum((difference - mean_difference) ** 2 for difference in differences)
+    if spread <= 0:
+        raise ValueError("the differences do not spread")
+    slope = sum((difference - mean_difference) * (output - mean_output)
+                for difference, output in zip(differences, outputs)) / spread
+    return mean_output - slope * mean_difference
