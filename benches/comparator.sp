@@ -31,8 +31,9 @@ vrst_source rst_in 0 pwl(0 {vdd} {39*clk} {vdd} {39*clk+1n} 0 {43*clk} 0 {43*clk
 vpre_source pre_in 0 pwl(0 0 {4*clk} 0 {4*clk+1n} {vdd} {5*clk} {vdd} {5*clk+1n} 0
 + {17*clk} 0 {17*clk+1n} {vdd} {18*clk} {vdd} {18*clk+1n} 0 {frame} 0) r=0
 ven_source en_in 0 pwl(0 0 {4*clk} 0 {4*clk+1n} {vdd} {30*clk} {vdd} {30*clk+1n} 0 {frame} 0) r=0
-vstbp_source stbp_in 0 pwl(0 0 {15*clk} 0 {15*clk+1n} {vdd} {17*clk} {vdd} {17*clk+1n} 0 {frame} 0) r=0
-vstbm_source stbm_in 0 pwl(0 0 {28*clk} 0 {28*clk+1n} {vdd} {30*clk} {vdd} {30*clk+1n} 0 {frame} 0) r=0
+* strobes close on the falling clock edge, half a clock before pre or cmp_en moves the stage output
+vstbp_source stbp_in 0 pwl(0 0 {14.5*clk} 0 {14.5*clk+1n} {vdd} {16.5*clk} {vdd} {16.5*clk+1n} 0 {frame} 0) r=0
+vstbm_source stbm_in 0 pwl(0 0 {27.5*clk} 0 {27.5*clk+1n} {vdd} {29.5*clk} {vdd} {29.5*clk+1n} 0 {frame} 0) r=0
 vload_rst_source load_rst_in 0 pwl(0 {vdd} {1m} {vdd} {1m+1n} 0 {1m+4*clk} 0 {1m+4*clk+1n} {vdd} {frame} {vdd}) r=0
 vlatch_rst_source latch_rst_in 0 pwl(0 0 0.5u 0 {0.5u+1n} {vdd})
 xbuf_rs rs_in 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2

@@ -19,6 +19,21 @@ vrs_in rs_in 0 pulse(0 {vdd} {row_start} 1n 1n {50*tclk - 5n} {frame})
 vaz_in az_in 0 pulse(0 {vdd} {row_start + 31*tclk} 1n 1n {6*tclk} {frame})
 vrst_in rst_n_in 0 pulse({vdd} 0 {row_start + 39*tclk} 1n 1n {4*tclk} {frame})
 vidle_in idle_rst_n_in 0 pulse({vdd} 0 {row_start + 89*tclk} 1n 1n {4*tclk} {frame})
+
+* breakpoints 40 ns before every line edge
+* A quiet step that ends on a line edge is followed by one at 2*trtol*reltol of it, where the truncation
+* test cannot see a jump, and a closed kit latch can land in its other state there. These corners come
+* 40 ns before every edge of the row, so no step that ends on an edge is longer than that. ngspice lands
+* on the start and both ends of a pulse's rise but can miss the start of its fall, so each source marks
+* three edges.
+.param lead = 40n
+vbreak_select breakpoints_select 0 pulse(0 1 {row_start - lead} {4*tclk} {0.5*tclk} {0.5*tclk} {frame})
+vbreak_plus breakpoints_plus 0 pulse(0 1 {row_start + 14.5*tclk - lead} {2*tclk} {0.25*tclk} {0.25*tclk} {frame})
+vbreak_minus breakpoints_minus 0 pulse(0 1 {row_start + 18*tclk - lead} {9.5*tclk} {tclk} {tclk} {frame})
+vbreak_zero breakpoints_zero 0 pulse(0 1 {row_start + 30*tclk - lead} {tclk} {3*tclk} {3*tclk} {frame})
+vbreak_reset breakpoints_reset 0 pulse(0 1 {row_start + 38*tclk - lead} {tclk} {2*tclk} {2*tclk} {frame})
+vbreak_idle breakpoints_idle 0 pulse(0 1 {row_start + 50*tclk - 5n - lead} {39*tclk + 5n} {2*tclk} {2*tclk} {frame})
+
 * every photodiode is held in reset for the first microsecond, so no operating point starts it below ground
 vpower_up power_up_n 0 pwl(0 0 1u 0 {1u + 1n} {vdd})
 

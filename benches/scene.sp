@@ -19,7 +19,8 @@ asequencer [release_d] [s_d cmp_hi_d cmp_lo_d pre_d cmp_en_d stb_p_d stb_m_d lat
 + idle_rst_n_d] sequencer
 * Every line reaches ngspice 2.5 us after the sequencer changes it, longer than the largest time step, so
 * d_cosim never has to cut a step that has passed a sequencer event (Icarus cannot step back in time).
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=2.5u
+.param line_delay = 2.5u
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay={line_delay}
 abridge_out [s_d cmp_hi_d cmp_lo_d pre_d cmp_en_d stb_p_d stb_m_d latch_rst_n_d rs_d az_d rst_n_d idle_rst_n_d]
 + [s_in cmp_hi_in cmp_lo_in pre_in cmp_en_in stb_p_in stb_m_in latch_rst_n_in rs_in az_in rst_n_in idle_rst_n_in]
 + bridge_out
@@ -54,13 +55,32 @@ cload_dds dds_out 0 1p
 iphoto pd 0 pwl(0 {i_base} {change1} {i_base} {change1 + 1n} {i_bright} {change2} {i_bright}
 + {change2 + 1n} {i_base})
 
+* breakpoints 40 ns before every line edge
+* The first step after a long quiet one ends up at 2*trtol*reltol of it, where the truncation test
+* cannot see a jump, and a closed kit latch could land in its other state there. These corners keep
+* the step that ends on a line edge short. Icarus rounds the half clock to its 1 ps precision, so
+* they follow its period and not tclk, which parts from it by 32 ns over the scene. Row 0 starts at
+* the first rising clock edge after the release, and every edge of a row falls on the same clocks.
+.param half_clock = {floor(1e6/12 + 0.5)*1p}
+.param clock = {2*half_clock}
+.param row = {50*clock}
+.param first_edge = {line_delay + (2*floor(5u/clock) + 1)*half_clock - 40n}
+* ngspice lands on the start and both ends of a pulse's rise but can miss the start of its fall, so
+* each source marks three edges
+vbreak_select breakpoints_select 0 pulse(0 1 {first_edge} {4*clock} {0.5*clock} {0.5*clock} {row})
+vbreak_plus breakpoints_plus 0 pulse(0 1 {first_edge + 14.5*clock} {2*clock} {0.25*clock} {0.25*clock} {row})
+vbreak_minus breakpoints_minus 0 pulse(0 1 {first_edge + 18*clock} {9.5*clock} {clock} {clock} {row})
+vbreak_zero breakpoints_zero 0 pulse(0 1 {first_edge + 30*clock} {clock} {3*clock} {3*clock} {row})
+vbreak_reset breakpoints_reset 0 pulse(0 1 {first_edge + 38*clock} {clock} {2*clock} {2*clock} {row})
+
 * The scene judges decisions and DDS outputs to 10%, so a looser tolerance than the short benches'
 * serves, and it saves a third of the run time of 960 sequenced rows.
 .option reltol=3e-3
-* The first step after a long quiet one ends up at 2*trtol*reltol of it, where the truncation test
-* cannot see a jump, and a closed kit latch could land in its other state there. Holding the quiet
-* steps to 50 ns keeps that first step under 0.3 ns, and costs about a fifth more time points.
-.tran 100n {4*frame + first_row + 50*tclk} 0 50n
+* The breakpoints leave the quiet steps between two edges unchecked, and a 317 ns one still let a
+* closed latch change state at ff, so the steps are held to 100 ns. The kit's default charge tolerance
+* serves with both in place.
+.option chgtol=1e-14
+.tran 100n {4*frame + first_row + 50*tclk} 0 100n
 
 .control
 save v(vdd) v(rs) v(stb_p) v(stb_m) v(latch_rst_n) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(dds_out) v(vref) v(xcol.col_aps)

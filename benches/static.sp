@@ -21,7 +21,7 @@ ribias_mid ibias_mid 0 100meg
 * the dark pixel sees its own junction leakage alone
 iphoto pd_mid 0 {drop_mid*cpd/frame}
 
-.tran 100n {3*frame + row_start + 50*tclk} 0 2u
+.tran 100n {3*frame + row_start + 50*tclk} 0 10u
 
 .control
 save v(vdd) v(rs) v(stb_p) v(stb_m) v(latch_rst_n)

@@ -25,7 +25,7 @@ iphoto pd 0 pwl(0 {light0} {edge} {light0}
 + {edge + 9*frame + 1n} {light10} {edge + 10*frame} {light10}
 + {edge + 10*frame + 1n} {light11})
 
-.tran 100n {11*frame + row_start + 50*tclk} 0 2u
+.tran 100n {11*frame + row_start + 50*tclk} 0 10u
 
 .control
 save v(vdd) v(rs) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(stb_p) v(stb_m) v(latch_rst_n)

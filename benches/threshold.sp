@@ -17,7 +17,7 @@ iphoto pd 0 pwl(0 {light0} {edge} {light0}
 + {edge + frame + 1n} {light2} {edge + 2*frame} {light2}
 + {edge + 2*frame + 1n} {light3})
 
-.tran 100n {3*frame + row_start + 36*tclk} 0 2u
+.tran 100n {3*frame + row_start + 36*tclk} 0 10u
 
 .control
 save v(vdd) v(rs) v(pd) v(event) v(polarity) v(c_plus) v(c_minus) v(stb_p) v(stb_m) v(latch_rst_n)

@@ -46,8 +46,9 @@ or run that covers the finding in this project.
      - serious
      - Budgets corrected, bench levels set from the dark level at each corner, the scene's DDS check
        held only where the difference lies in 0 to 0.3 V, and a headroom run at ff, 1.62 V and 70 C.
-     - The steps and dds benches at every corner. The headroom run at ff, 1.62 V and 70 C belongs to the
-       crossing runs, which come with the corner work and are not run yet.
+     - The steps and dds benches at every corner, and rows detect_140_low_supply and
+       reject_60_low_supply, the headroom run at ff, 1.62 V and 70 C. The crossing runs
+       (`make crossings`) and their figures are in doc/crossings.md.
    * - R5
      - Transmission gates at 0.9 V need about 1.85 V at ss and 0 C. At about 1 MOhm into 12 pF, vcomp
        settles only 55% before the strobe and 60 mV steps get flagged.
@@ -171,6 +172,9 @@ specification, the plan and the repository. Its findings are R10 to R17.
 Cases from a second review of the plan
 --------------------------------------
 
+These two cases were numbered R18 and R19 when they were found. They are S1 and S2 here, because the
+review of the drawn column numbers its findings from R18.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 28 8 30 30
@@ -180,14 +184,14 @@ Cases from a second review of the plan
      - Severity
      - Finding
      - Covered by
-   * - R18
+   * - S1
      - cmp_en and stb_m fall on the same edge at clock 30, so an early cmp_en could clear the C- input
        before the latch closes (and pre against stb_p at clock 17).
      - none
      - Already handled. The strobes are retimed to the falling clock edge and close at 16.5 and 29.5,
        half a clock (83 ns) before pre rises or cmp_en falls.
      - The steps and scene benches, which time every comparison with the real row timing.
-   * - R19
+   * - S2
      - A signed DDS gain error held only to a maximum would pass any low gain (a -15% error is below
        3).
      - none

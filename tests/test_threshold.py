@@ -93,3 +93,36 @@ def test_command_bench_on_a_garbled_raw_file_fails(bench, monkeypatch, tmp_path,
     output = capsys.readouterr()
     assert "error:" in output.err
     assert "_mv =" not in output.out and "missed_140" not in output.out
+
+
+def test_search_starts_each_side_where_asked():
+    requests = []
+
+    def column(darker, brighter):
+        requests.append((darker, brighter))
+        return threshold.Trial(darker, darker > 0.1063, brighter, brighter > 0.0938)
+
+    found_darker, found_brighter, _ = threshold.search(column, start=(0.106, 0.094), spread=0.002)
+    assert requests[0] == pytest.approx((0.106, 0.094))
+    assert found_darker == pytest.approx(0.1063, abs=0.5e-3)
+    assert found_brighter == pytest.approx(0.0938, abs=0.5e-3)
+    assert len(requests) <= 4
+
+
+@pytest.mark.parametrize("level, expected", [
+    (threshold_bench.DEEP, [0.30, 0.30, 0.30 - 0.10, 0.30 - 0.10 + 0.09]),
+    (threshold_bench.NEAR, [0.05, 0.05, 0.05 + 0.09, 0.05 + 0.09 - 0.10]),
+])
+def test_lights_take_the_steps_in_the_level_order(level, expected):
+    frame = 2e-3
+    compare = threshold_bench.Comparisons("", None, None, None, level, frame)
+    # photocurrent as the drop below the dark level that it gives over one frame
+    lights = compare.lights(darker=0.10, brighter=0.09)
+    drops = [light * frame / threshold_bench.CAPACITANCE_GUESS for light in lights]
+    assert drops == pytest.approx(expected)
+
+
+def test_lights_refuse_a_darker_step_above_the_dark_level():
+    compare = threshold_bench.Comparisons("", None, None, None, threshold_bench.NEAR, 2e-3)
+    with pytest.raises(ValueError, match="negative photocurrent"):
+        compare.lights(darker=0.30, brighter=0.09)

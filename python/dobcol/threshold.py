@@ -77,9 +77,11 @@ def search(compare, start=0.1, spread=0.0075, resolution=1e-3, limit=14, largest
 
     compare(darker, brighter) runs one darker and one brighter step of the requested sizes and returns a
     Trial with the steps it realised. Each side keeps a bracket of realised steps, which is halved until
-    it is narrower than resolution, and the threshold is its middle.
+    it is narrower than resolution, and the threshold is its middle. start is one first request for both
+    sides, or a (darker, brighter) pair.
     """
     sides = {"darker": Bracket("darker"), "brighter": Bracket("brighter")}
+    starts = dict(zip(sides, start)) if isinstance(start, tuple) else dict.fromkeys(sides, start)
     out = {"darker": 0, "brighter": 0}
     # realised over requested step of the last run on each side, so a request lands where it is meant to
     ratio = {"darker": 1.0, "brighter": 1.0}
@@ -88,7 +90,7 @@ def search(compare, start=0.1, spread=0.0075, resolution=1e-3, limit=14, largest
         for name, bracket in sides.items():
             if bracket.width() is None:
                 out[name] += 1
-            requests[name] = bracket.next_request(start, spread, out[name], largest) / ratio[name]
+            requests[name] = bracket.next_request(starts[name], spread, out[name], largest) / ratio[name]
         trial = compare(requests["darker"], requests["brighter"])
         ratio = {"darker": trial.darker / requests["darker"], "brighter": trial.brighter / requests["brighter"]}
         sides["darker"].add(trial.darker, trial.darker_flagged)

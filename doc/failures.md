@@ -142,6 +142,28 @@ time of each iteration in the 60-row run, and was not taken further, because it 
 devices on slowly moving nodes such as the floating gate. The scene keeps chgtol = 1e-16, and CI's length
 stays over its aim and is listed in signoff/pending.
 
+The cause of the flips was then found in the time-step control, not in the circuit, and the scene went
+back to the kit's default charge tolerance. A voltage source on a node of its own puts corners 40 ns
+before every line edge, so no quiet step ends on an edge, and the steps are held to 100 ns. The corners
+follow the co-simulation's own period, because Icarus rounds the half clock to 83.333 ns and the deck's
+1/6 MHz parts from it by 32 ns over the scene. How the corners are placed decides the cost, because
+ngspice cuts its step at every breakpoint and grows it again from a fraction of the distance to the next
+one. What was run on the first 1.2 ms of the scene at tt (144 rows, extracted netlists, chgtol 1e-14,
+reltol 3e-3, 100 ns limit, each alone):
+
+| Breakpoints | Accepted points | Newton iterations | Time |
+|---|---|---|---|
+| Two corners 1 ns apart at every half clock | 228 700 | 543 000 | 244 s |
+| One corner at every half clock | 80 313 | 245 000 | 112 s |
+| None | 34 735 | 183 000 | 78 s |
+| One corner 40 ns before each of the 15 edge positions of a row | 43 506 | 184 000 | 72 s |
+
+The first of these ran as whole scenes at tt, ss and ff, with no wrong frame and no closed latch changing
+state at any corner, in 38 to 40 minutes a corner with three scenes and up to seven other runs on the
+8 cores. The deck keeps the last. ngspice landed on the start and both ends of a pulse's rise but missed
+the start of its fall in all four sources of the first version of it, so each source now marks three
+edges, and every corner was checked against the time points of the run.
+
 ## Strobe glitch at power-up in the scene
 
 The first full sign-off run counted one wrong frame at every corner although every frame was decoded
@@ -181,11 +203,44 @@ attempts were recorded with the precharge bench at tt, ss and ff on the schemati
 | Replica 4 uA, switch 2 um | +0.3, -2.8, +0.7 | +2.9, +3.3, +3.4 |
 | Replica 4 uA, switch 3 um | +0.0, -2.9, +0.6 | +2.7, +2.7, +2.7 |
 
-The design keeps the 4 uA replica and the 2 um switch. What remains is about 3 mV against the 1 mV
-target. At the high start most of it is vc moved by its coupling to d while col_cmp sat at vdd, so the
-pixel no longer sinks exactly the load current, and at ss the low start is still slewing at the end of
-the clock. A 3 mV start costs the pixel about 75 ns of its 1.8 us comparison at 1 mV of overdrive, and the
-threshold bench measures what the column applies with it. The row precharge_settling stays unmet.
+The design keeps the 4 uA replica and the 2 um switch. That left 2.75 to 3.16 mV from the high start on
+the extracted layout, which this note first put down to vc's coupling to d through M4. That coupling is
+about 1 fF against 257 fF and moves vc by about 0.01 mV. The real cause is the comparator load's bias
+lines. When col_cmp is released from vdd, the load's four source devices come out of triode and their
+gate charge lands on vbp. With only the 1 uA input diode (about 100 kOhm) against some 2 pF of gates,
+vbp fell 8 mV and was still 2.7 mV low at the end of the clock at ss. The replica and the load then
+carry more current, so the replica level rose by about 3.7 mV and col_cmp followed it. vbn moved with
+vbp and pulled vc 1.6 mV through Caps. vbpc fell 32.5 mV in the same clock but matters less, because
+the cascodes stay saturated. Each line was held in turn by an ideal 100 pF capacitor in a copy of the
+extracted ss deck, for diagnosis only:
+
+| Held stiff | From 0.2 V (mV) | From vdd (mV) |
+|---|---|---|
+| nothing | +0.08 | +3.10 |
+| vbp | -1.10 | +0.10 |
+| vbpc | -0.05 | +2.62 |
+| vbn | +0.04 | +2.51 |
+
+Attempts on the bias lines (from 0.2 V and from vdd, in mV):
+
+| Attempt | tt | ss | ff |
+|---|---|---|---|
+| 4 pF more on vbp (ideal) | | -0.88 / +1.52 | |
+| vbp from its own diode at 2 uA (schematic bias) | +0.03 / +0.62 | -0.36 / +0.82 | +0.19 / +1.16 |
+| vbp at 3 uA (schematic bias) | -0.20 / +0.11 | -0.55 / +0.28 | -0.07 / +0.60 |
+| vbp at 3 uA, vbpc at 0.48 uA, extracted | -0.21 / -0.07 | -0.46 / +0.12 | -0.04 / +0.12 |
+
+Decoupling alone would need about 4 pF of MIM (2000 um2) and still misses, because the 100 kOhm diode
+recovers more slowly on a larger capacitor. column_bias now gives vbp its own pMOS diode of six units at
+3 uA, fed from vbn, so the input diode drives only the vbn mirror and the vbnc source, and vbpc runs at
+0.48 uA on a 0.42/5.5 um diode. vbp now moves 0.14 to 0.24 mV in the clock. The row is met at 0.21,
+0.46 and 0.12 mV (tt, ss, ff) and 0.33 mV at ss, 1.62 V and 70 C, and the precharge bench prints vbp,
+vbpc and vc at the end of each clock. The column takes 18.9 uA at typical, up from 15.6 uA. With the
+bias lines held ideal, the low start still ends near -1 mV, because the switch's own charge reaches
+col_cmp before pre's half crossing, so ss keeps the least margin.
+
+The first drawing of the vbpc sink as one 4/10 um device left vbpc 21 to 29 mV low, because the wider
+device falls in another model bin and carries more than two 2/10 um devices. It is drawn as two.
 
 ## Kit latches still changed state with chgtol = 1e-16
 
@@ -245,6 +300,21 @@ The scene deck now holds its steps to 50 ns, which keeps the first step after a 
 below the shortest flip step seen (0.46 ns). The short benches keep the default reltol of 1e-3 and had
 no flip.
 
+## Default charge tolerance flipped latches in the short benches
+
+The short benches were tried with the kit's default charge tolerance (1e-14 C), with corners 40 ns before
+every edge of the row in benches/row_drive.spice. In the threshold bench at tt, C- changed state with
+stb_m low in run 5 (frame 3, 6023.25 us, clock 19.5 of the row), in a 1.1 ns step right after a 106 ns
+one while the C- comparison was under way. With a corner at every half clock of the row as well, which
+holds the steps inside the row under 83 ns, C- changed state in run 4 (frame 2, 4023.19 us, clock 19.1)
+after steps that shrank from 20 ns to 0.5 ns while the comparator output moved under the closed latch.
+So it is not only the long step. The latch's inner nodes hold about 1 fC, far below a tolerance of
+1e-14 C, and the time-step control then ignores them while D moves. The same deck gave no flip with
+chgtol 1e-15 or 3e-16, at 6 888 and 8 290 points against 9 661 at 1e-16, but one clean run is no proof.
+The short benches keep chgtol 1e-16 from the configuration, and the corners 40 ns before each edge stay,
+because the quiet steps between rows may now be longer. Their limit went from 2 us to 10 us, which took
+22% of the points out of a threshold run (8 373 against 10 739) and moved pd by at most 0.02 mV.
+
 ## Auto-zero edge coupled into the photodiode in the drawn pixel
 
 On the extracted pixel the fall of az moved vc by -8.1 mV, against -2.1 mV on the schematic, which put
@@ -285,3 +355,25 @@ The first layout faults rebuilt their GDS with `make layout`, which runs the pac
 fault copies had a newer pyproject.toml, pip reinstalled the package in editable mode from the copy, and
 once the copy was deleted every `python3 -m dobcol` bench on the machine failed to import. The faults now
 run the one layout script that they change.
+
+## DDS gain row met with an ideal source in place of the pixel
+
+The dds bench drove col_aps from a PWL voltage source through 40 kOhm and 1 pF, with no follower, sink or
+load pixels, so the row dds_gain never saw the pixel that feeds the DDS in operation. The bench now runs
+the whole column and reads the active pixel in every row, a frame of one row, with photocurrents that a
+first run calibrates onto differences of 0 to 0.3 V at col_aps. Each read is lit only from half a clock
+before its row to clock 36. With light through the whole row, a one-row integration ramps col_aps 240
+times faster than a 2 ms frame, and the OTA's tracking lag would read as gain error. A straight-line
+correction of the photocurrents, as the steps bench uses, left the top read 0.8 mV off after two passes
+on a junction-like curve in the unit test, so the correction is a parabola through all reads. The worst
+read is the 50 mV one that follows the 0.3 V read, where col_aps starts its reset level 1.5 mV low and is
+still rising at the read clock (about 0.25 mV a clock at ff). Without it the gain errors are -0.25%,
+-0.19% and -0.31% (tt, ss, ff). Its cause was not proven.
+
+## Comparator bench kept the old strobe timing
+
+The comparator block bench reported three wrong decisions at ss because C+ never latched 1. Its strobes
+still closed on the rising clock edge at clocks 17 and 30, together with pre and cmp_en, which is the
+hold-time fault of the first entry above. The column benches and the sequencer had moved to the falling
+edges, but this bench, which no row reads, had not. Its strobes now run from 14.5 to 16.5 and from 27.5
+to 29.5, and it reports no wrong decision at ss (0.168 us to the latch level, trip offset -0.63 mV).
