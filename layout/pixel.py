@@ -16,11 +16,12 @@ CAP_L = 3.63
 CAP_TOP = 14.40
 CAP_GAP = 1.48
 
-# column lines on met2: (x0, x1)
+# Column lines on met2: (x0, x1). vdd runs beside the photodiode and vcomp beyond the vss
+# line, because every vcomp step moves pd by C(pd, vcomp)/C(pd) of the step.
 COLUMNS = {
-    "vcomp": (5.75, 6.05),
+    "vdd": (5.75, 6.05),
     "vss": (10.05, 10.35),
-    "vdd": (10.90, 11.20),
+    "vcomp": (10.90, 11.20),
     "col_aps": (13.75, 14.05),
     "col_cmp": (14.70, 14.90),
 }
@@ -129,10 +130,10 @@ def build(cell):
     wire(cell, "met1", access.columns[2][0], 1.4, COLUMNS["col_cmp"][1], 1.6)
     d.via_stack(cell, centre(COLUMNS["col_cmp"]), 1.5, "met1", "met2")
 
-    # reset and pull-up in one n-well, tapped under vdd
+    # reset and pull-up in one n-well, tapped at its right end
     reset = d.transistor(cell, "pfet_01v8", 6.7, 7.85, 0.42, 0.5, 1, gate="bottom")
     pull = d.transistor(cell, "pfet_01v8", 8.11, 7.85, 0.42, 1.0, 1, gate="bottom")
-    well = d.tap(cell, "n", centre(COLUMNS["vdd"]) - 0.205, 7.9)
+    well = d.tap(cell, "n", 10.845, 7.9)
     d.rect(cell, "nwell", 6.52, 7.64, well["tap"][2] + d.NWELL_ENCLOSURE, 8.48)
     d.rect(cell, "psdm", reset.diffusion[0] - d.IMPLANT_ENCLOSURE, reset.diffusion[1] - d.IMPLANT_ENCLOSURE,
            pull.diffusion[2] + d.IMPLANT_ENCLOSURE, pull.diffusion[3] + d.IMPLANT_ENCLOSURE)
@@ -147,16 +148,25 @@ def build(cell):
     for column in (reset.columns[1], pull.columns[1]):
         wire(cell, "met1", column[0], column[1], column[2], 8.75)
     wire(cell, "met1", well["met1"][0], well["met1"][1], well["met1"][2], 8.75)
-    wire(cell, "met1", reset.columns[1][0], 8.55, follower.columns[0][2], 8.75)
+    wire(cell, "met1", COLUMNS["vdd"][0], 8.55, follower.columns[0][2], 8.75)
     d.via_stack(cell, centre(COLUMNS["vdd"]), 8.65, "met1", "met2")
 
-    # pd: diode contact, reset drain and follower gate
+    # pd: diode contact, reset drain and follower gate. pd passes the vss and vcomp lines on li1 under
+    # a vss cover, which keeps the vcomp line and the Ccomp plate off it. The li1 starts beyond the az
+    # line, because over the pull-up it took 0.015 fF from az and raised az's kick into pd by 1 mV.
     pd_x = 6.45
+    dive_x = 9.75
+    run_y = centre(follower.gate[1::2])
     wire(cell, "met1", pd_metal[0], pd_metal[1], pd_x + 0.16, pd_metal[3])
     wire(cell, "met1", pd_x - 0.16, reset.columns[0][1], reset.columns[0][2], reset.columns[0][3])
     d.via_stack(cell, pd_x, 8.05, "met1", "met2")
-    jumper(cell, pd_x, centre(pd_metal[1::2]), 9.385)
-    wire(cell, "met1", pd_x - 0.16, 9.27, follower.gate[2], 9.50)
+    jumper(cell, pd_x, centre(pd_metal[1::2]), run_y)
+    wire(cell, "met1", pd_x - 0.16, run_y - 0.115, dive_x + 0.1, run_y + 0.115)
+    dive = d.via_stack(cell, dive_x, run_y, "li1", "met1")
+    wire(cell, "li1", dive_x, run_y - 0.085, follower.gate_li[2], run_y + 0.085)
+    wire(cell, "met1", dive["met1"][2] + d.MET1_SPACING, run_y - 0.225, follower.gate[0] - d.MET1_SPACING,
+         run_y + 0.225)
+    d.via_stack(cell, centre(COLUMNS["vss"]), run_y, "met1", "met2")
     d.label(cell, "pd", "met1", *pd_metal)
 
     # sf: follower source, select source and the Caps bottom plate

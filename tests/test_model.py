@@ -8,7 +8,7 @@ from dobcol import model, model_bench
 def pixel(**changes):
     values = dict(caps=100e-15, ccomp=100e-15, c_total=220e-15, follower_gain=0.84, dvreject=0.084,
                   injection=-2e-3, kick=0.0, droop=0.0, frame=2e-3, slope=0.0, reset_noise=300e-6, follower_noise=200e-6,
-                  autozero_noise=150e-6, level_noise=40e-6)
+                  autozero_noise=150e-6, level_noise=40e-6, c_photodiode=25e-15, c_pd_vcomp=0.0, c_pd_vc=0.0)
     values.update(changes)
     return model.Pixel(**values)
 
@@ -56,6 +56,20 @@ def test_integration_through_the_row_moves_each_side_its_own_way():
     assert brighter == pytest.approx(0.1 + 0.34167e-3, rel=1e-5)
 
 
+def test_vcomp_step_reaches_vc_through_the_photodiode():
+    # pd moves (0.5 fF + 0.2 fF * 0.454545) / 25 fF = 0.0236364 of the step, and vc 0.381818 of that
+    share = model.threshold_step_share(0.84, 100e-15, 100e-15, 220e-15, 0.5e-15, 0.2e-15, 25e-15)
+    assert share == pytest.approx(0.454545 + 0.0090248, rel=1e-5)
+    darker, brighter = model.referred_thresholds(pixel(injection=0.0, c_pd_vcomp=0.5e-15, c_pd_vc=0.2e-15))
+    assert (darker, brighter) == pytest.approx((0.1019854, 0.1019854), rel=1e-5)
+
+
+def test_coupling_through_vc_alone():
+    # 0.2 fF * 0.454545 / 25 fF = 0.0036364 at pd, 0.0013884 at vc
+    share = model.threshold_step_share(0.84, 100e-15, 100e-15, 220e-15, 0.0, 0.2e-15, 25e-15)
+    assert share == pytest.approx(0.454545 + 0.0013884, rel=1e-5)
+
+
 def test_retention():
     assert model.leakage_current(-8e-3, 200e-15, 2e-3) == pytest.approx(-0.8e-12)
     assert model.droop_over(pixel(droop=-1e-3), 8.17e-3) == pytest.approx(-4.085e-3)
@@ -64,6 +78,11 @@ def test_retention():
 
 def test_kt_over_c():
     assert model.kt_over_c(27, 100e-15) == pytest.approx(203.57e-6, rel=1e-4)
+
+
+def test_kt_over_c_of_pd():
+    assert model.kt_over_c(27, 26e-15) == pytest.approx(399.23e-6, rel=1e-4)
+    assert model.kt_over_c(70, 26e-15) == pytest.approx(426.85e-6, rel=1e-4)
 
 
 def test_noise_terms():
@@ -82,7 +101,8 @@ def test_threshold_error_takes_the_larger_side_in_either_order():
     assert model.threshold_error((0.100, 0.100), (0.103, 0.093)) == pytest.approx(0.007)
 
 
-SMALL = dict(vaz=0.62, c_total=2.2e-13, c_comp=1.0e-13, c_aps=1.0e-13, follower_gain=0.84, sf_level=0.79,
+SMALL = dict(vaz=0.62, c_total=2.2e-13, c_comp=1.0e-13, c_aps=1.0e-13, c_pd=2.5e-14, c_pd_vcomp=5e-16, c_pd_vc=2e-16,
+             c_pd_reset=2.6e-14, c_column_aps=1.2e-12, c_vcomp_line=2.5e-11, follower_gain=0.84, sf_level=0.79,
              reset_noise=3e-4, autozero_noise=2e-4, follower_noise=2.5e-4, level_noise=4e-5)
 HOLD = dict(injection=-2e-3, held_change=38.1e-3, vcomp_change=84e-3, kick=1e-3, dark_level=1.79,
             dark_fall=0.02)
@@ -129,6 +149,9 @@ def test_parameters_from_the_runs():
     # 84 mV at vcomp is 38.1818 mV at vc, so the droop is -0.0818 mV
     assert (p.injection, p.kick) == pytest.approx((-2e-3, 1e-3))
     assert p.droop == pytest.approx(-0.0818e-3, rel=1e-3)
+    # every noise term, the reset one too, is the .noise figure
+    assert p.reset_noise == SMALL["reset_noise"]
+    assert (p.c_photodiode, p.c_pd_vcomp, p.c_pd_vc) == pytest.approx((2.5e-14, 5e-16, 2e-16))
 
 
 def test_impossible_capacitances_stop_the_model():
@@ -136,6 +159,10 @@ def test_impossible_capacitances_stop_the_model():
         model_bench.pixel_from(dict(SMALL, c_total=1.5e-13), HOLD, 1.59)
     with pytest.raises(ValueError):
         model_bench.pixel_from(dict(SMALL, c_aps=-1e-13), HOLD, 1.59)
+    with pytest.raises(ValueError, match="c_pd_reset"):
+        model_bench.pixel_from(dict(SMALL, c_pd_reset=0.0), HOLD, 1.59)
+    with pytest.raises(ValueError, match="coupling"):
+        model_bench.pixel_from(dict(SMALL, c_pd_vcomp=3e-14), HOLD, 1.59)
     with pytest.raises(ValueError, match="dark level"):
         model_bench.pixel_from(SMALL, HOLD, 1.85)
 
@@ -158,3 +185,45 @@ def test_probe_copy_brings_out_vc_and_sf():
 def test_probe_copy_needs_both_nets():
     with pytest.raises(ValueError, match="sf"):
         model_bench.probe_copy(NETLIST.replace("X8 sf", "X8 out"))
+
+
+EXTRACTED = """* cells
+.subckt pixel vdd vss pd rst_n rs az vcomp col_aps col_cmp
+X5 vss pd sky130_fd_pr__diode_pw2nd_05v5 perim=20 area=25
+X12 vc vcomp sky130_fd_pr__cap_mim_m3_1 l=3.63 w=13.2
+Cw50 pd vc 2.168e-16
+Cw51 pd vcomp 6.7283e-16
+Cw52 vcomp pd 0.05f
+Cw53 pd vss 1.23956e-15
+C1 vc
++ pd 0.01fF
+.ends
+.subckt other vdd pd vcomp
+C9 pd vcomp 1p
+.ends
+"""
+
+
+def test_wiring_sums_both_orders_and_suffixes_of_the_pixel_alone():
+    assert model_bench.wiring(EXTRACTED, "pd", "vcomp") == pytest.approx(0.72283e-15)
+    assert model_bench.wiring(EXTRACTED, "vcomp", "pd") == pytest.approx(0.72283e-15)
+    assert model_bench.wiring(EXTRACTED, "pd", "vc") == pytest.approx(0.2268e-15)
+
+
+def test_wiring_of_a_net_that_is_not_there_fails():
+    with pytest.raises(ValueError, match="vcomp"):
+        model_bench.wiring(EXTRACTED.replace("vcomp", "vthreshold"), "pd", "vcomp")
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(ValueError, match="SPICE number"):
+        model_bench.wiring(EXTRACTED.replace("6.7283e-16", "6.72x3e-16"), "pd", "vcomp")
+    with pytest.raises(ValueError, match="unreadable"):
+        model_bench.wiring(EXTRACTED.replace("Cw50 pd vc 2.168e-16", "Cw50 pd vc"), "pd", "vc")
+
+
+def test_spice_numbers():
+    assert model_bench.spice_number("0.60855f") == pytest.approx(0.60855e-15)
+    assert model_bench.spice_number("2Meg") == pytest.approx(2e6)
+    assert model_bench.spice_number("3m") == pytest.approx(3e-3)
+    assert model_bench.spice_number("-1.5e-3") == pytest.approx(-1.5e-3)

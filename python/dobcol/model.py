@@ -30,6 +30,9 @@ class Pixel:
     follower_noise: float  # V rms at sf, row selected
     autozero_noise: float  # V rms at vc, auto-zero loop closed
     level_noise: float  # V rms at vcomp, threshold switch on
+    c_photodiode: float  # F, everything on pd in the comparison, follower selected
+    c_pd_vcomp: float  # F, pd to vcomp
+    c_pd_vc: float  # F, pd to vc
 
 
 # Capacitive division at vc (section III, equations 6 to 8)
@@ -52,6 +55,17 @@ def photodiode_to_vc(follower_gain, caps, c_total):
     """vc change for each volt at pd. The paper takes both plates equal and the rest of vc as nothing, so
     it has 0.74 / 2 (equation 9); here M4's gate and the switch take about a tenth of vc."""
     return follower_gain * signal_share(caps, c_total)
+
+
+def threshold_step_share(follower_gain, caps, ccomp, c_total, c_pd_vcomp, c_pd_vc, c_photodiode):
+    """Share of a step at vcomp that reaches vc, by Ccomp and through the photodiode.
+
+    pd floats while the row compares, so a vcomp step moves it by C(pd, vcomp)/C(pd) of the step, and by
+    C(pd, vc)/C(pd) of vc's own share. That move reaches vc through the follower and Caps like a signal.
+    """
+    direct = threshold_share(ccomp, c_total)
+    photodiode = (c_pd_vcomp + c_pd_vc * direct) / c_photodiode
+    return direct + photodiode_to_vc(follower_gain, caps, c_total) * photodiode
 
 
 # Threshold referred to pd (section III, equations 10 and 11)
@@ -78,13 +92,15 @@ def referred_thresholds(pixel):
     """(darker, brighter) steps at pd, in volts, that just flip the comparator.
 
     A darker pixel ends higher, so vc rises by a*dpd. C- reads 1 once a*dpd - b*dVreject + offset > 0, and
-    C+ reads 0 once a*dpd + b*dVreject + offset < 0, with a from pd and b from vcomp to vc. A negative offset
+    C+ reads 0 once a*dpd + b*dVreject + offset < 0, with a from pd and b from vcomp to vc, both paths. The
+    offset is stored with vcomp at rest, so the coupling into pd takes no part in it. A negative offset
     (charge taken from vc as az falls) therefore widens the darker side and narrows the brighter one, where
     the paper's equation 10 has one threshold for both. C- decides the darker side as its strobe closes at
     clock 29.5 and C+ the brighter side at 16.5, each with its own share of the integration.
     """
     a = photodiode_to_vc(pixel.follower_gain, pixel.caps, pixel.c_total)
-    b = threshold_share(pixel.ccomp, pixel.c_total)
+    b = threshold_step_share(pixel.follower_gain, pixel.caps, pixel.ccomp, pixel.c_total, pixel.c_pd_vcomp,
+                             pixel.c_pd_vc, pixel.c_photodiode)
     offset = offset_at_vc(pixel.injection, pixel.droop, pixel.kick, a)
     darker = (b * pixel.dvreject - offset) / a - integration_shift(pixel.slope, timing.MINUS_STROBE_END)
     brighter = (b * pixel.dvreject + offset) / a + integration_shift(pixel.slope, timing.PLUS_STROBE_END)
