@@ -125,12 +125,12 @@ echo "sf_level = $sf_low_value"
 * Noise from 250 Hz, half the frame rate, because each term is a difference of two samples a frame
 * apart. KLU does not serve .noise.
 option sparse
-noise v(reset_pd) vnoise_input dec 10 250 10g
+noise v(reset_pd) vnoise_input dec 10 250 1t
 echo "reset_noise = $&onoise_total"
-noise v(zero_vc) vnoise_input dec 10 250 10g
+noise v(zero_vc) vnoise_input dec 10 250 1t
 echo "autozero_noise = $&onoise_total"
-noise v(noise_sf) vnoise_input dec 10 250 10g
+noise v(noise_sf) vnoise_input dec 10 250 1t
 echo "follower_noise = $&onoise_total"
-noise v(noise_vcomp) vnoise_input dec 10 250 10g
+noise v(noise_vcomp) vnoise_input dec 10 250 1t
 echo "level_noise = $&onoise_total"
 .endc

@@ -199,3 +199,69 @@ review of the drawn column numbers its findings from R18.
        figure is judged by its size. The model's threshold error is defined as the largest absolute
        difference over both thresholds.
      - Row dds_gain at every corner, and the model bench's threshold_error_mv (row model_agreement).
+
+Review of the drawn column
+--------------------------
+
+The drawn column was reviewed on its netlists, benches and one probed precharge run by a reviewer who had
+only the specification, the plan and the repository. Its findings are R18 to R24. R22 (the sequencer's
+array interface) comes with the exposure control and is not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The dds bench drove col_aps from a PWL source through 40 kOhm and 1 pF, with no follower, sink
+       or load pixels, so dds_gain was met with an ideal source in place of the pixel. At ff and 70 C a
+       dark pixel falls 450 mV in a 2 ms frame and no difference lies inside 0 to 0.3 V.
+     - serious
+     - The dds bench runs the whole column and reads the active pixel every row, with photocurrents
+       calibrated onto differences of 0 to 0.3 V at col_aps, and vref through 500 Ohm. The datasheet
+       states that a whole 2 ms frame saturates the analog readout at ff and 70 C.
+     - Row dds_gain at tt, ss and ff on the column, and the dds_dark_frame bench for the datasheet.
+   * - R19
+     - The precharge missed by 2.75 to 3.16 mV because the comparator load's bias lines moved during
+       the clock (vbp 2.7 mV and vbpc 32.5 mV at ss from the high start), not because of M4's Cgd.
+     - serious
+     - vbp has its own 3 uA pMOS diode, and vbpc runs at 0.48 uA. The precharge bench prints vbp, vbpc
+       and vc at the end of each clock, and the failure note is corrected.
+     - Row precharge_settling at tt, ss and ff, and the precharge bench at the ss 70 C crossing.
+   * - R20
+     - CI took 67 to 117 minutes because the scene's time steps, not its circuit, set its length, and
+       the threshold search ran many short runs.
+     - serious budget
+     - The scene puts breakpoints 40 ns before every line edge at the co-simulation's own period and
+       runs at the default charge tolerance with a 100 ns limit. The short benches take the same edge
+       breakpoints and a 10 us quiet step but keep chgtol 1e-16, because the default tolerance let a
+       closed latch change state in the threshold bench (design failure notes).
+     - Rows function_typ and function at tt, ss and ff, and CI's recorded time in the README.
+   * - R21
+     - The model's reset noise implied 31 fF at pd against about 25 fF, only the auto-zero term was
+       printed beside its kT/C, the R4 row said the crossing runs were not run, and two benches fed
+       vref through 10 kOhm and 1 pF.
+     - minor
+     - The model bench prints each noise term beside kT/C of the capacitance that it charges, every
+       bench feeds vref through 500 Ohm, and the R4 row names the crossing runs.
+     - The model bench's printout (row noise) and the benches themselves.
+   * - R23
+     - The extracted pixel had 0.67 fF from pd to vcomp, so every vcomp step moved pd by about 2.2 mV
+       and reached vc by a second path, about 2% of the direct one.
+     - serious
+     - vcomp runs away from pd and its contact with a vss line between them, and what coupling
+       remains is a term of its own in the model.
+     - The model bench's printout of pd's capacitance to vcomp and vc from the extracted pixel, and
+       row model_agreement.
+   * - R24
+     - One threshold figure a corner, taken at one signal level, hid that the applied threshold moves
+       with the level.
+     - minor
+     - The threshold bench finds both thresholds deep in the range and near the dark level and prints
+       both, and the model agreement takes the worse level.
+     - Rows threshold_sigma_dark and threshold_sigma_bright (deep), threshold_sigma_dark_near and
+       threshold_sigma_bright_near, and row model_agreement.

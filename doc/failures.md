@@ -308,7 +308,7 @@ stb_m low in run 5 (frame 3, 6023.25 us, clock 19.5 of the row), in a 1.1 ns ste
 one while the C- comparison was under way. With a corner at every half clock of the row as well, which
 holds the steps inside the row under 83 ns, C- changed state in run 4 (frame 2, 4023.19 us, clock 19.1)
 after steps that shrank from 20 ns to 0.5 ns while the comparator output moved under the closed latch.
-So it is not only the long step. The latch's inner nodes hold about 1 fC, far below a tolerance of
+So it is not only the long step. A model bench run at ss that started while row_drive.spice held the default tolerance stopped the same way (run 6, frame 2, 4024.48 us, clock 26.9). The latch's inner nodes hold about 1 fC, far below a tolerance of
 1e-14 C, and the time-step control then ignores them while D moves. The same deck gave no flip with
 chgtol 1e-15 or 3e-16, at 6 888 and 8 290 points against 9 661 at 1e-16, but one clean run is no proof.
 The short benches keep chgtol 1e-16 from the configuration, and the corners 40 ns before each edge stay,
@@ -348,6 +348,50 @@ The last is the model as built. Its darker thresholds lie within 0.9 mV of the c
 ones 3.8 to 4.7 mV below. About half of that gap is a ratio of a to b that is 2% above what the column
 applies (2 mV on the mean of the two thresholds at every corner), whose cause was not found. The row
 model_agreement (5 mV) is met at every corner with 0.3 mV to spare at ff.
+
+The cause of that 2% was found later in the drawn pixel: vcomp coupled into pd (next entry), so each
+vcomp step reached vc a second time through the follower and Caps. With that path as a term of the model,
+the model agreed with the column within 0.93, 0.85 and 0.84 mV (tt, ss, ff) on the old pixel.
+
+## Threshold line coupled into the photodiode in the drawn pixel
+
+The extracted pixel had 0.67 fF from pd to vcomp on about 25 fF at pd, so every 84 mV vcomp step moved pd
+by about 2.2 mV, and the step reached vc by a second path through the follower and Caps, 2.6% of the
+direct one at tt. pd crossed under vcomp on met1, its met2 riser ran 0.25 um from vcomp for 4.2 um, and
+Magic counts fringe out to 8 um, so the 5 um of vcomp beside the photodiode added 0.13 fF and the Ccomp
+plate over pd's met1 run another 0.05 to 0.07 fF. What was extracted (`signoff extract` in a copy of the
+tree):
+
+| Attempt | pd to vcomp | Why it was dropped |
+|---|---|---|
+| li1 crossing under a vss plate and a vss met2 line beside the riser, vcomp in place | 0.220 fF | vcomp still ran beside the photodiode |
+| The same, with vss met1 under vcomp along the photodiode | 0.215 fF | the strip does not block the fringe onto the diode |
+| vss and vcomp lines swapped | 0.150 fF | the slice's straps use the vss line, and the slice's LVS merged col_cmp into vss |
+| vdd and vcomp lines swapped, pd on met1 | 0.138 fF | pd's met1 still crossed vcomp |
+| The same, pd on li1 under a vss cover from the riser | 0.067 fF | li1 over the az pull-up raised az to pd from 0.055 to 0.070 fF and az's kick from 1.46 to 2.43 mV at tt |
+| The same, li1 only beyond the az line (kept) | 0.085 fF | |
+
+vdd now runs beside the photodiode and vcomp beyond the vss line, and pd passes the vss and vcomp lines
+on li1 under a vss cover. The model takes what remains as a term of its own (the threshold's share by way
+of pd), 0.62% of the direct share at tt.
+
+## Photodiode reset noise below kT/C
+
+The model's reset noise (366 uV at tt) implied 31 fF at pd, where pd holds 25.1 fF in the row's reset
+state (row selected, az low), which gives 406 uV of kT/C. The reset copy in the small-signal bench had
+its row idle and az high, which is now the row's real reset state, and .noise then reads 355 uV. The rest
+of the gap is the kit's pFET model, whose channel noise at zero drain bias is 0.86 of 4kT gds (its white
+level against 4kT g at g = 48.4 uS), and the noise band, which ended at 10 GHz and lost 1.9% of the power
+above the 296 MHz corner, so every .noise run now goes to 1 THz. The model keeps the .noise figure, as every one of its noise terms comes from
+.noise, and the model bench prints kT/C beside it, so the difference stays in view (reset_noise_uv and
+reset_kt_c_uv).
+
+## Negative capacitance from a probe through the threshold switch
+
+A probe current into vcomp through the threshold switch gave -0.41 pF for the threshold line, and the
+first model run at tt stopped on a math domain error. The cause was not found. The line's capacitance now
+comes from the current of the driven vcomp source (2.15 pF), and the bench checks that every capacitance
+it reads is positive.
 
 ## A planted fault's build reinstalled the package
 
