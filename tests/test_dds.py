@@ -169,14 +169,6 @@ def test_plan_check_needs_every_read():
 
 # the whole bench on a column of known gain
 
-def signoff_environment(monkeypatch, tmp_path):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-
-
 def printed(output, name):
     lines = [line for line in output.splitlines() if line.startswith(f"{name} = ")]
     assert len(lines) == 1
@@ -184,8 +176,7 @@ def printed(output, name):
 
 
 @pytest.mark.parametrize("gain, error_pct", [(1.96, -2.0), (2.08, 4.0)])
-def test_bench_prints_the_gain_error_of_the_column(gain, error_pct, monkeypatch, tmp_path, capsys):
-    signoff_environment(monkeypatch, tmp_path)
+def test_bench_prints_the_gain_error_of_the_column(gain, error_pct, signoff_environment, monkeypatch, capsys):
     runs = []
 
     def column(name, body, parameters, *arguments, **options):
@@ -203,28 +194,7 @@ def test_bench_prints_the_gain_error_of_the_column(gain, error_pct, monkeypatch,
     assert printed(output, "difference_max_v") > 0.3
 
 
-def test_bench_outside_signoff_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    assert dds_bench.main() == 1
-    output = capsys.readouterr()
-    assert "is not set" in output.err
-    assert " = " not in output.out
-
-
-def test_bench_on_a_garbled_raw_file_fails(monkeypatch, tmp_path, capsys):
-    signoff_environment(monkeypatch, tmp_path)
-    garbled = tmp_path / "garbled.raw"
-    garbled.write_bytes(b"Title: x\nDate: none\nPlotname: Transient Analysis\nFlags: real\nNo. Varia#les: 2\n")
-    monkeypatch.setattr(dds_bench.simulate, "run", lambda *arguments, **options: raw.transient(garbled))
-    assert dds_bench.main() == 1
-    output = capsys.readouterr()
-    assert "error:" in output.err
-    assert "gain_error_pct" not in output.out
-
-
-def test_bench_fails_when_the_plan_is_out_of_reach(monkeypatch, tmp_path, capsys):
-    signoff_environment(monkeypatch, tmp_path)
+def test_bench_fails_when_the_plan_is_out_of_reach(signoff_environment, monkeypatch, capsys):
 
     def clipped(name, body, parameters, *arguments, **options):
         lights = [parameters[f"light{row}"] for row in range(1, len(dds_bench.PLAN) + 1)]

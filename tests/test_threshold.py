@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dobcol import raw, simulate, steps, threshold, threshold_bench
+from dobcol import dds_bench, raw, simulate, steps, threshold, threshold_bench
 
 
 def test_crossings_of_a_ramp():
@@ -65,15 +65,10 @@ def test_search_is_limited():
         threshold.search(Column(0.095, 0.095), limit=3)
 
 
-def signoff_environment(monkeypatch, tmp_path):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+COMMAND_BENCHES = [threshold_bench, steps, dds_bench]
 
 
-@pytest.mark.parametrize("bench", [threshold_bench, steps])
+@pytest.mark.parametrize("bench", COMMAND_BENCHES)
 def test_command_bench_outside_signoff_fails(bench, monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
@@ -83,16 +78,15 @@ def test_command_bench_outside_signoff_fails(bench, monkeypatch, capsys):
     assert " = " not in output.out
 
 
-@pytest.mark.parametrize("bench", [threshold_bench, steps])
-def test_command_bench_on_a_garbled_raw_file_fails(bench, monkeypatch, tmp_path, capsys):
-    signoff_environment(monkeypatch, tmp_path)
-    garbled = tmp_path / "garbled.raw"
+@pytest.mark.parametrize("bench", COMMAND_BENCHES)
+def test_command_bench_on_a_garbled_raw_file_fails(bench, signoff_environment, monkeypatch, capsys):
+    garbled = signoff_environment / "garbled.raw"
     garbled.write_bytes(b"Title: x\nDate: none\nPlotname: Transient Analysis\nFlags: real\nNo. Varia#les: 2\n")
     monkeypatch.setattr(simulate, "run", lambda *arguments, **options: raw.transient(garbled))
     assert bench.main() == 1
     output = capsys.readouterr()
     assert "error:" in output.err
-    assert "_mv =" not in output.out and "missed_140" not in output.out
+    assert " = " not in output.out
 
 
 def test_search_starts_each_side_where_asked():
