@@ -138,7 +138,7 @@ specification, the plan and the repository. Its findings are R10 to R17.
      - The replica carries 4 uA (twice the pixel at the same density) and the precharge switch is
        2 um wide. The threshold bench finds the applied thresholds by bisection over real
        comparisons at the row timing, to 1 mV, at every corner.
-     - The precharge bench (row precharge_settling, not met, in signoff/pending) and the threshold
+     - The precharge bench (row precharge_settling, met since R19's fix) and the threshold
        bench (rows threshold_sigma_dark and threshold_sigma_bright) with its search tests.
    * - R14
      - Over the 8.17 ms frame at 70 C a dark pixel falls below the follower's range, so the stretch
@@ -166,8 +166,8 @@ specification, the plan and the repository. Its findings are R10 to R17.
      - The analog configurations run beside the models configuration in CI. Six recorded attempts to
        cut the scene's time (design failure notes) left it at 60 minutes a corner on the extracted
        netlists with the step limit of R12, because the looser charge tolerances brought back latch
-       flips. Not met.
-     - The CI time in the README, and a row of signoff/pending.
+       flips. R20 found the cause in the step control, and the scene now takes 13 to 15 minutes.
+     - The CI time in the README. Met with R20's fix (33.5 minutes on 8 cores).
 
 Cases from a second review of the plan
 --------------------------------------
@@ -240,7 +240,8 @@ array interface) comes with the exposure control and is not in this table yet.
        runs at the default charge tolerance with a 100 ns limit. The short benches take the same edge
        breakpoints and a 10 us quiet step but keep chgtol 1e-16, because the default tolerance let a
        closed latch change state in the threshold bench (design failure notes).
-     - Rows function_typ and function at tt, ss and ff, and CI's recorded time in the README.
+     - Rows function_typ and function at tt, ss and ff, and CI's recorded time in the README (33.5
+       minutes on 8 cores, from 67 to 117 before).
    * - R21
      - The model's reset noise implied 31 fF at pd against about 25 fF, only the auto-zero term was
        printed beside its kT/C, the R4 row said the crossing runs were not run, and two benches fed
@@ -248,15 +249,18 @@ array interface) comes with the exposure control and is not in this table yet.
      - minor
      - The model bench prints each noise term beside kT/C of the capacitance that it charges, every
        bench feeds vref through 500 Ohm, and the R4 row names the crossing runs.
-     - The model bench's printout (row noise) and the benches themselves.
+     - The model bench's printout (row noise): at tt the reset term reads 366 uV from .noise against
+       406 uV of kT/C on pd's 25.1 fF in reset, because the kit's pFET gives 0.86 of 4kT gds at zero
+       drain bias (design failure notes). The benches themselves for vref.
    * - R23
      - The extracted pixel had 0.67 fF from pd to vcomp, so every vcomp step moved pd by about 2.2 mV
        and reached vc by a second path, about 2% of the direct one.
      - serious
      - vcomp runs away from pd and its contact with a vss line between them, and what coupling
        remains is a term of its own in the model.
-     - The model bench's printout of pd's capacitance to vcomp and vc from the extracted pixel, and
-       row model_agreement.
+     - The model bench's printout of pd's capacitance to vcomp and vc from the extracted pixel
+       (0.085 fF and 0.215 fF), and row model_agreement (0.84, 1.36 and 2.65 mV at tt, ss and ff,
+       against 3.8 to 4.7 mV before).
    * - R24
      - One threshold figure a corner, taken at one signal level, hid that the applied threshold moves
        with the level.

@@ -66,11 +66,10 @@ layout. The noise row is the model's estimate and the model_agreement row compar
 column, both with the model's parameters from block runs of the extracted layout at the corner. The
 sequencer rows are its Icarus testbench and reset test and the stock OpenROAD flow, which no analog
 corner changes, so they are given once. Unless a row says otherwise, the figures are those of the CI
-run of 2026-12-21 on a clean clone (`.ci/run`, commit b3d97cb, exit 0), in which `signoff run
-signoff/column.toml` ended SIGNOFF OPEN with only precharge_settling failing and listed in
-`signoff/pending`, its five planted faults were all caught, and every analog configuration ended SIGNOFF
-PASS. CI on commit 814d728 (the sequencer's testbenches moved onto the co-simulation wrapper) gave
-the same figures and verdicts, exit 0.
+run of 2026-12-21 on a clean clone of commit 5634b28 (`.ci/run` with an empty HOME and a read-only
+copy of shared/ beside it, exit 0 in 2009 s), in which `signoff run signoff/column.toml` ended SIGNOFF
+PASS with its five planted faults caught, and every analog configuration ended SIGNOFF PASS. The
+commits after it change tests and documents only.
 
 | Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 70 C) |
 |---|---|---|---|---|
@@ -80,15 +79,15 @@ the same figures and verdicts, exit 0.
 | Same, ff at 1.62 V and 70 C (detect_140_low_supply, reject_60_low_supply) | 0 | | | 0 and 0 |
 | Static scene events (static_fast_hot) | 0 | | | 0 |
 | Vcomp step to latch level, 140 mV (compare_time) | 2 us | | 0.169 us | |
-| Threshold sigma, darker side, 30 samples (threshold_sigma_dark) | 10 mV | 0.50 mV | | |
-| Threshold sigma, brighter side, 30 samples (threshold_sigma_bright) | 10 mV | 0.46 mV | | |
-| DDS gain error (dds_gain) | 3% | -0.28% | -0.22% | -0.34% |
-| Column supply current (supply_current) | 20 uA | 15.6 uA | | |
-| DDS loop phase margin, worse phase (dds_stability) | 60 deg | 81.8 deg | 81.2 deg | 82.0 deg |
+| Threshold sigma deep in the range, darker and brighter side, 30 samples (threshold_sigma_dark, threshold_sigma_bright) | 10 mV | 0.48 and 0.40 mV | | |
+| Threshold sigma near the dark level, same (threshold_sigma_dark_near, threshold_sigma_bright_near) | 10 mV | 0.48 and 0.41 mV | | |
+| DDS gain error, read from the pixel (dds_gain) | 3% | -0.45% | -0.21% | -0.76% |
+| Column supply current (supply_current) | 20 uA | 18.9 uA | | |
+| DDS loop phase margin, worse phase (dds_stability) | 60 deg | 81.9 deg | 81.3 deg | 82.1 deg |
 | Auto-zero loop phase margin (autozero_stability) | 45 deg | 89.7 deg | 82.8 deg | 90.8 deg |
-| Precharge against the replica level after one clock (precharge_settling) | 1 mV | 2.75 mV | 3.10 mV | 3.16 mV |
-| Frame-to-frame noise at vc, model estimate (noise) | 600 uV | 340 uV | 317 uV | 367 uV |
-| Referred threshold, model against transistors (model_agreement) | 5 mV | 3.8 mV | 4.1 mV | 4.7 mV |
+| Precharge against the replica level after one clock (precharge_settling) | 1 mV | 0.21 mV | 0.46 mV | 0.12 mV |
+| Frame-to-frame noise at vc, model estimate, worse level (noise) | 600 uV | 358 uV | 334 uV | 390 uV |
+| Referred threshold, model against transistors, worse level (model_agreement) | 5 mV | 0.84 mV | 1.36 mV | 2.65 mV |
 | Sequencer testbench failures (sequencer_bench) | 0 checks | 0 | | |
 | Sequencer outputs unknown after reset (sequencer_reset) | 0 outputs | 0 | | |
 | Sequencer routing and DRC violations (sequencer_routing) | 0 | 0 | | |
@@ -97,28 +96,33 @@ the same figures and verdicts, exit 0.
 | Static scene at 70 C, 8.17 ms frame (static_long_hot, stretch) | 0 events | no frame in range | no frame in range | no frame in range |
 
 The scene reads the right event and polarity in every frame at every corner, with no closed latch
-changing state while its strobe is low, and a DDS output within 0.6% of its expected value where the
-difference lies in 0 to 0.3 V. Its deck holds the time step to 50 ns, because ngspice otherwise let a
-closed kit latch land in its other state in the first step after a quiet one (design failure notes).
-The precharge row is the column's own, and its three attempts are in the design failure notes. The
-stretch row has nothing to judge: over 8.17 ms at 70 C every judged pixel falls below the follower's
-range, which is the dark current's limit on the frame period.
+changing state while its strobe is low, and a DDS output within 0.5% of its expected value where the
+difference lies in 0 to 0.3 V. The DDS row reads the active pixel through its follower, the sink and
+the 239 load pixels every row, with photocurrents calibrated onto seven differences from 0 to 0.303 V
+at col_aps (DDS zero 0.396, 0.397 and 0.395 V). At ff and 70 C a whole 2 ms frame saturates the analog
+readout: a dark photodiode falls 447 mV, col_aps 378 mV, and dds_out reads 1.15 V, above the 1.0 V top
+of its range (`signoff sim signoff/column.toml dds_dark_frame --corner ff`, 2026-12-21). The stretch
+row has nothing to judge: over 8.17 ms at 70 C every judged pixel falls below the follower's range,
+which is the dark current's limit on the frame period.
 
-The applied thresholds at nominal process, found by the threshold bench with real comparisons at the row
-timing (`signoff sim` of the threshold bench at each corner without mismatch, on the extracted layout,
-2026-12-21):
+The applied thresholds at nominal process, found with real comparisons at the row timing by the model
+bench's threshold search in the same CI run, at two reference levels of pd: deep in the range (about
+0.3 V below the dark level, the darker step first) and near it (about 0.05 V below, the brighter step
+first).
 
 | | tt | ss | ff |
 |---|---|---|---|
-| Darker threshold | 105.8 mV | 104.0 mV | 113.8 mV |
-| Brighter threshold | 94.1 mV | 97.1 mV | 90.0 mV |
+| Darker threshold, deep and near | 103.8 and 103.4 mV | 102.0 and 101.5 mV | 111.5 and 108.8 mV |
+| Brighter threshold, deep and near | 92.5 and 92.1 mV | 95.9 and 95.4 mV | 88.9 and 86.7 mV |
+| Reference level of pd, deep and near | 1.539 and 1.788 V | 1.389 and 1.606 V | 1.266 and 1.540 V |
 
 dVreject is 84 mV, from a follower gain of 0.844 at typical. At ff and 1.62 V with 70 C, detection is
 shown for pd from that corner's dark level (1.24 V at the first comparison) down to 275 mV below it,
 where col_aps stays at 0.27 V or more, just above the follower sink's compliance of 0.25 V (steps bench
-at ff and 1.62 V, `signoff sim` on the extracted layout before the pixel's last change, 2026-12-21). The dark level at ff and 70 C falls by more than 0.3 V a frame, so at ff the scene's DDS
-differences lie outside 0 to 0.3 V and only its decisions are judged there. The crossing runs are in
-doc/crossings.md.
+at ff and 1.62 V, `signoff sim` on the extracted layout of the pixel before its vcomp line moved,
+2026-12-21, not run again since; the CI run's rows at that corner hold). The
+dark level at ff and 70 C falls by more than 0.3 V a frame, so at ff the scene's DDS differences lie
+outside 0 to 0.3 V and only its decisions are judged there. The crossing runs are in doc/crossings.md.
 
 Two figures of the first cut, on the schematic, are kept because the design review names them:
 
@@ -147,22 +151,29 @@ must turn a passing check into a failing one.
 ## Model
 
 python/dobcol/model.py is the column's model, one function a relation: the capacitive division at vc,
+the threshold step's share at vc by Ccomp and by way of the photodiode's own coupling to vcomp and vc,
 the thresholds referred to the photodiode with the offsets that the auto-zero leaves, the droop and
 dark current over a frame, and the frame-to-frame noise at vc. The model bench (`python3 -m
-dobcol.model_bench`, run by signoff at each corner) fills its parameters from block runs of the
-extracted layout and compares its thresholds with those that the threshold bench finds on the column.
-With the tt parameters of that bench, for example:
+dobcol.model_bench`, run by signoff at each corner) finds the column's thresholds at two reference
+levels of pd, fills the model's parameters from block runs of the extracted layout at each level, and
+takes the worse level for model_agreement and noise. It also prints pd's capacitance to vcomp and vc
+summed from the extracted pixel (0.085 fF and 0.215 fF) and each noise term beside kT/C of the
+capacitance that it charges. With the tt parameters of the deep level in the CI run, for example:
 
 ```python
 from dobcol import model
 
-pixel = model.Pixel(caps=105.6e-15, ccomp=105.3e-15, c_total=226.8e-15, follower_gain=0.857,
-                    dvreject=0.084, injection=-1.60e-3, kick=1.51e-3, droop=-0.96e-3, frame=2e-3,
-                    slope=114.0, reset_noise=366e-6, follower_noise=273e-6, autozero_noise=199e-6,
-                    level_noise=44e-6)
-darker, brighter = model.referred_thresholds(pixel)  # 0.1055 V and 0.0902 V at pd
-noise = model.frame_noise(pixel)                     # 340e-6 V rms at vc
+pixel = model.Pixel(caps=105.6e-15, ccomp=105.2e-15, c_total=226.8e-15, follower_gain=0.854,
+                    dvreject=0.084, injection=-1.60e-3, kick=1.48e-3, droop=-0.29e-3, frame=2e-3,
+                    slope=153.0, reset_noise=366e-6, follower_noise=269e-6, autozero_noise=224e-6,
+                    level_noise=43e-6, c_photodiode=25.5e-15, c_pd_vcomp=0.085e-15, c_pd_vc=0.213e-15)
+darker, brighter = model.referred_thresholds(pixel)  # 0.1046 V and 0.0929 V at pd
+noise = model.frame_noise(pixel)                     # 353e-6 V rms at vc
 ```
+
+The reset term is .noise of the photodiode in the row's reset state, 366 uV at tt, below the 406 uV of
+kT/C on its 25.1 fF, because the kit's pFET model gives a channel at zero drain bias about 0.86 of
+4kT gds. The model bench prints both.
 
 The datasheet (doc/datasheet.md) gives the column's ports, row timing and characteristics over the
 corners, with the main curves and the changes from the original design.
@@ -176,53 +187,57 @@ CI run named above (KLayout and Magic DRC, LVS with netgen, and its own row on t
 
 | Cell | Area | Wiring | Own row | tt | ss | ff |
 |---|---|---|---|---|---|---|
-| pixel | 225 um2 | 43.7 fF | follower gain, 0.80 to 0.90 | 0.843 | 0.838 | 0.846 |
-| pixel_array (four tiles) | 900 um2 | 174.2 fF | gain of the selected tile, 0.80 to 0.90 | 0.843 | 0.838 | 0.846 |
+| pixel | 225 um2 | 44.4 fF | follower gain, 0.80 to 0.90 | 0.843 | 0.838 | 0.846 |
+| pixel_array (four tiles) | 900 um2 | 176.9 fF | gain of the selected tile, 0.80 to 0.90 | 0.843 | 0.838 | 0.846 |
 | comparator_load | 182 um2 | 21.2 fF | current at 0.6 V, 1.8 to 2.2 uA | 1.963 | 1.960 | 1.966 |
 | comparator_stage | 506 um2 | 70.9 fF | trip against the replica, 3 mV | +0.61 mV | -0.27 mV | +0.75 mV |
 | threshold_switch | 94 um2 | 6.9 fF | settling into 12 pF, 500 ns | 93 ns | 127 ns | 75 ns |
 | event_latch | 95 um2 | 27.6 fF | decoding and reset errors, 0 | 0 | 0 | 0 |
-| dds | 2405 um2 | 292.5 fF | gain error, 2% | -0.26% | -0.20% | -0.34% |
-| column_bias | 1178 um2 | 139.9 fF | sink current, 1.3 to 1.7 uA | 1.497 | 1.487 | 1.509 |
-| slice | 5780 um2 | 804.9 fF | supply current at rest, 12 to 20 uA | 15.29 | 15.25 | 15.32 |
+| dds | 2405 um2 | 292.5 fF | gain error, block driven alone, 2% | -0.26% | -0.19% | -0.34% |
+| column_bias | 1326 um2 | 187.0 fF | sink current, 1.3 to 1.7 uA | 1.497 | 1.487 | 1.509 |
+| slice | 5934 um2 | 854.8 fF | supply current at rest, 12 to 20 uA | 18.54 | 18.21 | 18.84 |
 
 The two coupling capacitors of the pixel are 13.2 um by 3.63 um, stacked over the transistors and never
-over the photodiode, with vc on their top plates and metal over the vc diffusion. A vss line runs
-between the photodiode and the az row line, because the row's fringe otherwise pulled pd and, through
-the follower, vc at the end of every auto-zero. The DDS capacitors are one line of 5 um units with a
-dummy at each end and C1 and C2 interleaved about a common centre. The planted layout fault
+over the photodiode, with vc on their top plates and metal over the vc diffusion. A vss line runs between
+the photodiode and the az row line, because the row's fringe otherwise pulled pd and, through the
+follower, vc at the end of every auto-zero. The vcomp column line runs beyond the vss line, away from the
+photodiode, and pd passes the vss and vcomp lines on li1 under a vss cover, which leaves 0.085 fF between
+pd and vcomp (0.67 fF before). column_bias gives vbp its own 3 uA diode, so the comparator load's bias
+holds while col_cmp swings in the precharge. The DDS capacitors are one line of 5 um units with a dummy
+at each end and C1 and C2 interleaved about a common centre. The planted layout fault
 (`tests/faults/narrow_ccomp_plate.patch`, a Ccomp plate drawn 1 um narrower) is caught by the pixel's
 LVS.
 
 ![Pixel tile](doc/pixel.png)
 
-The slice, 15 um by 385 um, is `doc/slice.png` (`make pictures` draws both).
+The slice, 15 um by 396 um, is `doc/slice.png` (`make pictures` draws both).
 
 ## Run times
 
-| Run | Wall time on 8 cores |
+CI's time is its wall time on this machine's 8 cores. Core-minutes are each bench's runs added up from
+the run folders of the CI run named above, with the other benches beside them.
+
+| Run | Time |
 |---|---|
-| Scene bench, one corner, 960 sequenced rows, extracted netlists, 50 ns step limit | 60 min in CI, beside the other benches; over 90 min in CI on a 2 GHz machine |
-| Model bench, one corner (threshold search and block runs) | about 10 min |
-| Sequencer flow (`make flow`) | about 5 min |
-| Sizing tables (`make tables`) | 3 min |
-| Datasheet curves (`make curves`) | 16 min on a loaded machine |
-| Threshold bench, 30 mismatch samples and the nominal run at tt | 21 min alone |
+| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 33.5 min (2009 s) on commit 5634b28 |
+| Of which: set-up, sizing tables, layout and tests | 1.5 min |
+| Of which: `signoff run signoff/column.toml`, its rows | 24.8 min (1490 s), 182 core-minutes |
+| Of which: its planted faults, after the rows | 7.3 min (436 s), set by half_caps_plate's three steps runs |
+| Threshold bench, 30 mismatch samples at tt, two levels | 105 core-minutes, 3.5 min a sample |
+| Scene bench, 960 sequenced rows, three corners | 42 core-minutes, 13 to 15 min a corner |
+| Model bench, three corners (two threshold searches and block runs) | 14 core-minutes |
+| Steps bench, four corners | 10 core-minutes |
+| DDS bench, three corners | 5 core-minutes |
+| Sequencer flow (`make flow`) | about 2 min |
+| Sizing tables (`make tables`) | 1 min |
+| Datasheet curves (`make curves`) | 16 min on a loaded machine, before these changes |
 | Crossing runs (`make crossings`) | 1 min |
-| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 75 min (4520 s) on commit b3d97cb; 67 min (3993 s) on commit 814d728; 117 min (7042 s) on commit 7a8d0f6 on a 2 GHz machine, failed (see below) |
 
-The plan allowed 6 minutes for the scene bench at one corner and 30 minutes for CI. Both are over, and
-CI's length is listed in `signoff/pending`. The scene at the three corners sets the length of CI, and the
-planted faults, which rerun their rows after it, add 12 to 23 minutes.
-
-CI on commit 7a8d0f6 ran on a machine of eight 2 GHz cores and exited with an error. The scene bench
-had not finished after its 90-minute time-out at any corner, so function_typ and function gave no value.
-Every other row was as in the table above, precharge_settling failed as listed, the five planted faults
-were caught (in 23 minutes), the committed sizing tables equalled their generators' output, and all nine
-analog configurations ended SIGNOFF PASS. The scene's time-out is now 150 minutes. CI has not been run
-whole since that change. The design failure notes hold the
-attempts to shorten the scene, the last two with a looser charge tolerance, which brought back a latch
-flip at one corner each.
+CI is under the 40 minutes it must take and over the 30 that the specification aims at. The earlier
+CI runs took 67 to 75 minutes, and 117 minutes on a machine of eight 2 GHz cores, because the scene took
+60 minutes a corner with its closed latches held by a 50 ns step limit and a charge tolerance of
+1e-16 C. The scene now puts a breakpoint 40 ns before every line edge and runs at the kit's default
+charge tolerance with a 100 ns limit. The design failure notes hold the runs that led there.
 
 ## Repository
 

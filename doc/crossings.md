@@ -18,7 +18,7 @@ row.
 
 Every figure below is from the extracted layout of its block, with the benches' kit drivers extracted
 from the kit's own layout, in the run `signoff run crossings/crossings.toml` of 2026-12-21 (Gear
-integration, trtol = 1, KLU).
+integration, trtol = 1, KLU), on the circuits and benches of commit 5634b28 (SIGNOFF PASS).
 
 | Row | Limit | Unit | ss_hot | ff_hot_low_supply | ff_cold_high_supply | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|
@@ -29,11 +29,11 @@ integration, trtol = 1, KLU).
 | gain_error (dds) | 2 | % | -0.269 | -0.273 | -0.281 | -0.307 | -0.235 |
 | decode (event_latch) | 0 | bits | 0 | 0 | 0 | 0 | 0 |
 | sink_current (column_bias) | 1.3 to 1.7 | uA | 1.495 | 1.499 | 1.500 | 1.486 | 1.509 |
-| precharge_settling (column) | 1 | mV | 3.69 | 3.27 | 2.23 | 3.25 | 2.83 |
+| precharge_settling (column) | 1 | mV | 0.32 | 0.15 | 0.31 | 0.26 | 0.40 |
 
-Every block row holds at every crossing. The precharge misses its 1 mV target here as it does at the
-three corners (2.8 to 3.2 mV), with its worst case at ss and 70 C (3.7 mV). It stands in signoff/pending
-with its attempts in the design failure notes, so no new row was added for it.
+Every block row holds at every crossing, and so does the column's precharge_settling. Before the comparator
+load's bias lines were held stiff, the precharge missed its 1 mV by 2.2 to 3.7 mV at these crossings,
+worst at ss and 70 C.
 
 The closest known case of the plan, ff at 1.62 V and 70 C with a strong signal, is a row of the column's
 own configuration (detect_140_low_supply and reject_60_low_supply). There the steps bench takes its

@@ -8,7 +8,7 @@ stepped up and once stepped down, and reports whether the pixel got brighter or 
 analog value in the same row time. The technique is in-pixel temporal change detection, after "CMOS
 Camera With In-Pixel Temporal Change Detection and ADC" (IEEE Journal of Solid-State Circuits, 2007).
 
-A column is 15 um wide. It holds 240 pixel tiles of 15 um by 15 um above a column circuit 325 um long
+A column is 15 um wide. It holds 240 pixel tiles of 15 um by 15 um above a column circuit 336 um long
 (threshold switch, comparator load and stage, event latches, DDS and bias). In an array the columns
 share the row drivers, the sequencer, the bias generator and the three threshold levels.
 
@@ -81,25 +81,44 @@ are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.
 and capacitors low). Min and max are over these corners unless a row says otherwise.
 
 Figures marked CI are from the CI run named in the README (`signoff run signoff/column.toml` on a clean
-clone, commit b3d97cb), on the extracted layout.
+clone, commit 5634b28), on the extracted layout.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Supply | | 1.62 | 1.8 | 1.98 | V | |
 | Temperature | | 0 | 27 | 70 | C | |
-| Column supply current | tt, unchanged scene | | 15.6 | | uA | CI, supply bench |
-| Darker threshold at pd, applied | tt, ss, ff | 104.0 | 105.8 | 113.8 | mV | threshold bench, `signoff sim` at each corner |
-| Brighter threshold at pd, applied | tt, ss, ff | 90.0 | 94.1 | 97.1 | mV | threshold bench, as above |
-| Threshold sigma, darker side | 30 mismatch samples, tt, no trim | | 0.50 | | mV | CI, threshold bench |
-| Threshold sigma, brighter side | 30 mismatch samples, tt, no trim | | 0.46 | | mV | CI, threshold bench |
+| Column supply current | tt, unchanged scene | | 18.9 | | uA | CI, supply bench |
+| Darker threshold at pd, applied | tt, ss, ff, both levels | 101.5 | 103.8 | 111.5 | mV | CI, the model bench's threshold search |
+| Brighter threshold at pd, applied | tt, ss, ff, both levels | 86.7 | 92.5 | 95.9 | mV | CI, as above |
+| Threshold sigma, darker side | 30 mismatch samples, tt, no trim, deep and near | | 0.48 and 0.48 | | mV | CI, threshold bench |
+| Threshold sigma, brighter side | 30 mismatch samples, tt, no trim, deep and near | | 0.40 and 0.41 | | mV | CI, threshold bench |
 | 140 mV steps missed, 60 mV steps flagged | every corner, both directions, two levels | | 0 | | steps | CI, steps bench |
 | Vcomp step to latch level | ss, 140 mV step | | | 0.169 | us | CI, steps bench |
 | Events on a static scene | ff, two frames | | | 0 | events | CI, static bench |
-| DDS gain error from 2 | differences 0 to 0.3 V | -0.34 | -0.28 | -0.22 | % | CI, dds bench |
+| DDS gain error from 2 | differences 0 to 0.3 V, read from the pixel | -0.76 | -0.45 | -0.21 | % | CI, dds bench |
+| DDS output at zero difference | read from the pixel | 0.395 | 0.396 | 0.397 | V | CI, dds bench |
 | DDS output | | 0.4 | | 1.0 | V | vref + 2 (Vreset - Vaps) |
-| DDS loop phase margin | worse of the two phases | 81.2 | 81.8 | 82.0 | deg | CI, stability bench |
+| DDS loop phase margin | worse of the two phases | 81.3 | 81.9 | 82.1 | deg | CI, stability bench |
 | Auto-zero loop phase margin | | 82.8 | 89.7 | 90.8 | deg | CI, stability bench |
-| Precharge error at the end of its clock | from 0.2 V and from vdd | 2.75 | | 3.16 | mV | CI, precharge bench (limit 1 mV, not met) |
+| Precharge error at the end of its clock | from 0.2 V and from vdd | 0.12 | 0.21 | 0.46 | mV | CI, precharge bench (limit 1 mV) |
+
+The thresholds are found at two reference levels of the photodiode, deep in the range (about 0.3 V below
+the dark level) and near the dark level (about 0.05 V below it). They move with the level by 0.4 to
+0.5 mV at tt and ss and by up to 2.7 mV at ff, where the darker threshold is 111.5 mV deep in the range
+and 108.8 mV near the dark level.
+
+| Threshold at pd | tt | ss | ff |
+|---|---|---|---|
+| Darker, deep and near | 103.8 and 103.4 mV | 102.0 and 101.5 mV | 111.5 and 108.8 mV |
+| Brighter, deep and near | 92.5 and 92.1 mV | 95.9 and 95.4 mV | 88.9 and 86.7 mV |
+
+The DDS gain is read from the active pixel through its follower, the sink and the 239 load pixels, with
+the pixel read every row and its photocurrent set so that the differences at col_aps run from 0 to
+0.3 V. At ff and 70 C the dark current alone takes the analog readout out of its range in a whole 2 ms
+frame: a dark photodiode falls 447 mV, col_aps 378 mV, and dds_out reads 1.15 V, above the 1.0 V top of
+the DDS output (`signoff sim signoff/column.toml dds_dark_frame --corner ff`, extracted layout,
+2026-12-21). So at 70 C on a fast die every pixel's analog value saturates, while the change
+detection, which compares a pixel with itself one frame later, keeps working.
 
 The model figures are from the same CI run. The model bench reads its parameters from block runs of the extracted layout at each corner: AC runs at
 10 kHz for the capacitances, operating points for the follower gain, a hold run for the charge that the
@@ -109,23 +128,36 @@ estimate, because the comparator is a clocked circuit and ngspice's devices are 
 | Model figure | tt | ss | ff | Unit |
 |---|---|---|---|---|
 | Caps, as seen from vc | 105.6 | 120.9 | 91.6 | fF |
-| Ccomp | 105.3 | 120.6 | 91.4 | fF |
+| Ccomp | 105.2 | 120.5 | 91.3 | fF |
 | Total capacitance at vc | 226.8 | 257.5 | 198.7 | fF |
-| Follower gain, 100 mV above the reference level | 0.857 | 0.850 | 0.848 | V/V |
-| vc step as az falls | -1.60 | -0.76 | -2.98 | mV |
-| az's kick into the photodiode | 1.51 | 1.39 | 2.57 | mV |
-| vc change over one frame, to the next precharge | -0.96 | -1.03 | -1.76 | mV |
-| Dark photodiode fall over one frame | 5.2 | 0.23 | 450 | mV |
-| Darker threshold, model and column | 105.6 and 105.7 | 104.3 and 104.0 | 113.0 and 113.8 | mV |
-| Brighter threshold, model and column | 90.2 and 94.1 | 93.0 and 97.1 | 85.3 and 90.0 | mV |
-| Largest difference, model against column (limit 5) | 3.8 | 4.1 | 4.7 | mV |
-| Frame-to-frame noise at vc, without shot noise (limit 600) | 340 | 317 | 367 | uV rms |
+| Photodiode, in the comparison | 25.5 | 29.2 | 23.3 | fF |
+| Photodiode to vcomp and to vc, from the extracted pixel | 0.085 and 0.215 | 0.085 and 0.215 | 0.085 and 0.215 | fF |
+| Threshold step's share at vc by way of the photodiode, against Ccomp's | 0.62 | 0.54 | 0.67 | % |
+| Follower gain, 100 mV above the reference level | 0.854 | 0.847 | 0.845 | V/V |
+| vc step as az falls | -1.60 | -0.75 | -2.97 | mV |
+| az's kick into the photodiode | 1.48 | 1.37 | 3.00 | mV |
+| vc change over one frame, to the next precharge | -0.29 | -0.37 | -1.04 | mV |
+| Dark photodiode fall over one frame | 5.2 | 0.28 | 447 | mV |
+| Darker threshold deep in the range, model and column | 104.7 and 103.8 | 103.4 and 102.0 | 112.5 and 111.5 | mV |
+| Brighter threshold deep in the range, model and column | 92.9 and 92.5 | 95.6 and 95.9 | 87.7 and 88.9 | mV |
+| Darker threshold near the dark level, model and column | 103.9 and 103.4 | 102.5 and 101.5 | 111.5 and 108.8 | mV |
+| Brighter threshold near the dark level, model and column | 91.6 and 92.1 | 94.3 and 95.4 | 86.3 and 86.7 | mV |
+| Largest difference, model against column, worse level (limit 5) | 0.84 | 1.36 | 2.65 | mV |
+| Frame-to-frame noise at vc, without shot noise, worse level (limit 600) | 358 | 334 | 390 | uV rms |
 
 The thresholds move with the corner because the follower gain, the capacitances at vc and the charge
 that the auto-zero switch leaves on vc move, while dVreject stays at 84 mV. The darker threshold lies
-above the brighter one at every corner because the switch takes charge from vc as it opens. At tt the
-noise splits into the photodiode's reset (206 uV), the follower (180 uV), the auto-zero with its loop
-(199 uV, against 135 uV of kT/C alone) and the threshold levels (29 uV).
+above the brighter one at every corner because the switch takes charge from vc as it opens. The model
+takes the threshold step's second path into account, through the photodiode's own coupling to vcomp and
+vc, and misses the level dependence at ff: near the dark level it puts the darker threshold 2.6 mV
+above the column's.
+
+Each noise term comes from .noise and is printed beside kT/C of the capacitance that it charges. At tt
+(deep level) the noise splits into the photodiode's reset (206 uV at vc, from 366 uV at pd against
+406 uV of kT/C on its 25.1 fF in reset), the follower (177 uV), the auto-zero with its loop (224 uV,
+against 135 uV of kT/C alone) and the threshold levels (28 uV, against 44 uV of kT/C on the 2.15 pF
+threshold line). The reset figure sits below kT/C because the kit's pFET model gives a channel at zero
+drain bias about 0.86 of 4kT gds.
 
 Sequencer figures, from its Icarus testbench and the stock OpenROAD flow at the slow and fast Liberty
 corners with a 5% derate: 0 testbench failures over three compared frames, a reset in mid-frame and the
@@ -136,36 +168,40 @@ slack at 6 MHz (182 cells on sky130_fd_sc_hd).
 
 The curves come from `make curves`, which runs `signoff run curves/curves.toml` on the extracted layout
 at the three corners and the five crossings of the ranges, and draws them with curves/plot.py (run of
-2026-12-21, SIGNOFF PASS). doc/curves.csv holds the plotted numbers.
+2026-12-21 on the circuits of commit 5634b28, SIGNOFF PASS). doc/curves.csv holds the plotted numbers.
 
 ![DDS transfer](dds_transfer.png)
 
-The DDS transfer at tt, ss and ff lies on the gain-of-2 line. Its gain from the 0 V point is 1.9974 (tt),
-1.9989 (ss) and 1.9955 (ff), and its offset at 0 V is -1.3 to -1.7 mV.
+The DDS transfer at tt, ss and ff lies on the gain-of-2 line. This curve drives the DDS alone through
+40 kOhm and 1 pF in 25 mV steps, so it shows the block's own linearity, while the gain row above reads
+the DDS from the pixel. Its gain from the 0 V point is 1.9954 (tt), 1.9968 (ss) and 1.9941 (ff), and its offset at 0 V is
+-1.4 to -2.1 mV.
 
 ![Applied thresholds](thresholds.png)
 
-The applied thresholds, found with real comparisons at the row timing, stay between 104 and 114 mV on
-the darker side and between 90 and 97 mV on the brighter side over the corners and the crossings.
+The applied thresholds deep in the range, found with real comparisons at the row timing, stay between
+102 and 112 mV on the darker side and between 89 and 96 mV on the brighter side over the corners and
+the crossings.
 
 | Corner | Supply | Temperature | Darker | Brighter |
 |---|---|---|---|---|
-| tt | 1.8 V | 27 C | 105.8 mV | 94.1 mV |
-| ss | 1.62 V | 0 C | 104.0 mV | 97.1 mV |
-| ff | 1.98 V | 70 C | 113.8 mV | 90.0 mV |
-| ss | 1.62 V | 70 C | 108.1 mV | 96.7 mV |
-| ff | 1.62 V | 70 C | 111.7 mV | 95.6 mV |
-| ff | 1.98 V | 0 C | 107.6 mV | 91.5 mV |
-| ss, resistors and capacitors low | 1.62 V | 0 C | 104.6 mV | 96.6 mV |
-| ff, resistors and capacitors high | 1.98 V | 70 C | 112.0 mV | 92.6 mV |
+| tt | 1.8 V | 27 C | 103.8 mV | 92.6 mV |
+| ss | 1.62 V | 0 C | 102.0 mV | 95.9 mV |
+| ff | 1.98 V | 70 C | 111.5 mV | 88.9 mV |
+| ss | 1.62 V | 70 C | 106.5 mV | 95.6 mV |
+| ff | 1.62 V | 70 C | 109.5 mV | 94.9 mV |
+| ff | 1.98 V | 0 C | 105.2 mV | 90.3 mV |
+| ss, resistors and capacitors low | 1.62 V | 0 C | 102.7 mV | 95.3 mV |
+| ff, resistors and capacitors high | 1.98 V | 70 C | 109.9 mV | 91.7 mV |
 
 ![Dark level and droop](dark_and_droop.png)
 
-A dark photodiode falls by 4.9 mV in a 2 ms frame at 27 C and by 377 mV (tt) to 448 mV (ff) at 70 C,
+A dark photodiode falls by 4.8 mV in a 2 ms frame at 27 C and by 375 mV (tt) to 444 mV (ff) at 70 C,
 doubling about every 7 C. The stored vc moves by less than 0.01 mV a frame up to 27 C and by 0.63 mV (tt)
-to 0.72 mV (ff) at 70 C, against some 16 mV at vc between the band's edge and a 60 mV or a 140 mV step. This hold
-run reads vc at the same point of two rows a frame apart, with its own tighter tolerances (reltol 1e-6,
-gmin 1e-17), so it shows the leakage alone, where the model's hold run also holds the coupling of d.
+to 0.72 mV (ff) at 70 C, against some 16 mV at vc between the band's edge and a 60 mV or a 140 mV step.
+This hold run reads vc at the same point of two rows a frame apart, with its own tighter tolerances
+(reltol 1e-6, gmin 1e-17), so it shows the leakage alone, where the model's hold run also holds the
+coupling of d.
 
 ## Layout
 
@@ -173,14 +209,15 @@ The column circuit stacks column_bias, dds, event_latch, comparator_stage, compa
 threshold_switch under the pixel tiles, all 15 um wide. In the pixel the two coupling capacitors are
 cap_mim_m3_1 plates of 13.2 um by 3.63 um, stacked over the transistors and never over the photodiode,
 with vc on both top plates and metal over the vc diffusion. A vss line runs between the photodiode and
-the az row line. The DDS capacitors are one line of 5 um units with a dummy at each end and C1 and C2
-interleaved about a common centre. Every cell is DRC-clean in KLayout and Magic and matches its
-schematic in netgen (the CI run named in the README).
+the az row line. The vcomp column line runs beyond the vss line, away from the photodiode, so pd sees
+0.085 fF of vcomp. The DDS capacitors are one line of 5 um units with a dummy at each end and C1 and C2
+interleaved about a common centre. Every cell is DRC-clean in KLayout and Magic and matches its schematic
+in netgen (the CI run named in the README).
 
 | Cell | Size | Area |
 |---|---|---|
 | pixel | 15 um x 15 um | 225 um2 |
-| slice (four pixels over the column circuit) | 15 um x 385 um | 5780 um2 |
+| slice (four pixels over the column circuit) | 15 um x 396 um | 5934 um2 |
 
 ![Pixel tile](pixel.png) ![Slice](slice.png)
 
@@ -244,7 +281,6 @@ just above the sink's compliance of 0.25 V.
 
 ## Not met
 
-One figure of the column is not met, and it stands in signoff/pending with its figure. The precharge
-leaves col_cmp 2.75 to 3.16 mV from the replica level at the end of its clock, against a 1 mV target of
-the column's own. Three attempts are in the design failure notes. The threshold bench measures the
-thresholds with this error in place, so every threshold above includes it.
+Every row of the column is met. The stretch row (no event on a static scene at 70 C with an 8.17 ms
+frame) has nothing to judge, because over that frame every judged pixel falls below the follower's
+range at 70 C, and it stays printed as not measured.

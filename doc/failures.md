@@ -160,7 +160,11 @@ reltol 3e-3, 100 ns limit, each alone):
 
 The first of these ran as whole scenes at tt, ss and ff, with no wrong frame and no closed latch changing
 state at any corner, in 38 to 40 minutes a corner with three scenes and up to seven other runs on the
-8 cores. The deck keeps the last. ngspice landed on the start and both ends of a pulse's rise but missed
+8 cores. The deck keeps the last, and with it whole scenes at tt, ss and ff decoded every frame right
+with no closed latch changing state, in 13.1, 12.7 and 14.3 minutes beside each other (`signoff sim`),
+and in 13 to 15 minutes a corner (42 core-minutes for the three) in the CI run of commit 5634b28. The
+committed deck before it (chgtol 1e-16, 50 ns limit) took about 2.8 million iterations and 60 minutes a
+corner in CI. ngspice landed on the start and both ends of a pulse's rise but missed
 the start of its fall in all four sources of the first version of it, so each source now marks three
 edges, and every corner was checked against the time points of the run.
 
