@@ -69,7 +69,8 @@ corner changes, so they are given once. Unless a row says otherwise, the figures
 run of 2026-12-21 on a clean clone of commit 5634b28 (`.ci/run` with an empty HOME and a read-only
 copy of shared/ beside it, exit 0 in 2009 s), in which `signoff run signoff/column.toml` ended SIGNOFF
 PASS with its five planted faults caught, and every analog configuration ended SIGNOFF PASS. The
-commits after it change tests and documents only.
+commits after it change tests and documents only, and CI on commit bfc5c7f gave the same figures and
+verdicts, exit 0 in 1969 s.
 
 | Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 70 C) |
 |---|---|---|---|---|
@@ -219,7 +220,7 @@ the run folders of the CI run named above, with the other benches beside them.
 
 | Run | Time |
 |---|---|
-| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 33.5 min (2009 s) on commit 5634b28 |
+| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 33.5 min (2009 s) on commit 5634b28, 32.8 min (1969 s) on commit bfc5c7f |
 | Of which: set-up, sizing tables, layout and tests | 1.5 min |
 | Of which: `signoff run signoff/column.toml`, its rows | 24.8 min (1490 s), 182 core-minutes |
 | Of which: its planted faults, after the rows | 7.3 min (436 s), set by half_caps_plate's three steps runs |
