@@ -11,26 +11,39 @@ Vs_high s_high_source 0 {vdd}
 Xs_high_buffer s_high_source vss vss vdd vdd s_high sky130_fd_sc_hd__buf_2
 Vref_sample vref_sample_source 0 0.4 AC 1
 Rref_sample vref_sample_source vref_sample 500
-Vaps_sample aps_sample_source 0 {vdd-1.2}
-Raps_sample aps_sample_source col_aps_sample 40k
-Ccolumn_sample col_aps_sample 0 1p
 Ibias_sample ibias_sample 0 1u
 Xbias_sample vdd vss ibias_sample col_aps_sample vbn_sample vbp_sample vbnc_sample vbpc_sample column_bias
+Vpd_sample pd_sample_source 0 {pd_level}
+Xline_sample vdd vss pd_sample_source col_aps_sample vbp_sample vbpc_sample column_line
 Xsample vdd vss col_aps_sample vref_sample s_high out_sample vbn_sample vbp_sample vbnc_sample vbpc_sample dds
 Cload_sample out_sample 0 1p
 
-* DDS while s is low, AC drive on col_aps
+* DDS while s is low, AC drive on the photodiode, which reaches col_aps through the follower
 Vs_low s_low_source 0 0
 Xs_low_buffer s_low_source vss vss vdd vdd s_low sky130_fd_sc_hd__buf_2
 Vref_hold vref_hold_source 0 0.4
 Rref_hold vref_hold_source vref_hold 500
-Vaps_hold aps_hold_source 0 {vdd-1.2} AC 1
-Raps_hold aps_hold_source col_aps_hold 40k
-Ccolumn_hold col_aps_hold 0 1p
 Ibias_hold ibias_hold 0 1u
 Xbias_hold vdd vss ibias_hold col_aps_hold vbn_hold vbp_hold vbnc_hold vbpc_hold column_bias
+Vpd_hold pd_hold_source 0 {pd_level} AC 1
+Xline_hold vdd vss pd_hold_source col_aps_hold vbp_hold vbpc_hold column_line
 Xhold vdd vss col_aps_hold vref_hold s_low out_hold vbn_hold vbp_hold vbnc_hold vbpc_hold dds
 Cload_hold out_hold 0 1p
+
+* col_aps driven as in a row: the selected pixel's follower, the 239 load pixels and the comparator
+* load, with the photodiode held through 1 MOhm and no vcomp step. The floating gates are held near a
+* trip level through 1 TOhm, so the operating point has something to solve for.
+.subckt column_line vdd vss pd_source aps vbp vbpc
+rpd pd_source pd 1meg
+vlevel vcomp 0 0.3
+xpixel vdd vss pd vdd vdd vss vcomp aps cmp pixel
+xidle vdd vss idle_pd vdd vss vss vcomp aps cmp pixel m=239
+ridle_pd vdd idle_pd 1meg
+xload vdd vss cmp vbp vbpc comparator_load
+vgate gate 0 0.6
+rgate_pixel gate xpixel.vc 1e12
+rgate_idle gate xidle.vc 1e12
+.ends column_line
 
 * The hold-phase inputs float on capacitors and off switches, so their operating
 * point is set through inductors that open above a few hertz: inp at vref plus the

@@ -224,7 +224,8 @@ array interface) comes with the exposure control and is not in this table yet.
      - The dds bench runs the whole column and reads the active pixel every row, with photocurrents
        calibrated onto differences of 0 to 0.3 V at col_aps, and vref through 500 Ohm. The datasheet
        states that a whole 2 ms frame saturates the analog readout at ff and 70 C.
-     - Row dds_gain at tt, ss and ff on the column, and the dds_dark_frame bench for the datasheet.
+     - Row dds_gain at tt, ss and ff on the column, row dds_stability with the pixel on col_aps, and
+       the dds_dark_frame bench for the datasheet.
    * - R19
      - The precharge missed by 2.75 to 3.16 mV because the comparator load's bias lines moved during
        the clock (vbp 2.7 mV and vbpc 32.5 mV at ss from the high start), not because of M4's Cgd.

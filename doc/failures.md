@@ -418,6 +418,11 @@ read is the 50 mV one that follows the 0.3 V read, where col_aps starts its rese
 still rising at the read clock (about 0.25 mV a clock at ff). Without it the gain errors are -0.25%,
 -0.19% and -0.31% (tt, ss, ff). Its cause was not proven.
 
+The stability bench fed col_aps of its two DDS copies the same way, from a source through 40 kOhm and
+1 pF. Each copy now has the selected pixel's follower, the 239 load pixels and the comparator load on its
+col_aps, with the hold phase driven at the photodiode. The DDS loop's phase margin moved from 81.87,
+81.33 and 82.08 deg to 81.98, 81.38 and 82.15 deg (tt, ss, ff).
+
 ## Comparator bench kept the old strobe timing
 
 The comparator block bench reported three wrong decisions at ss because C+ never latched 1. Its strobes
