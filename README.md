@@ -68,9 +68,11 @@ sequencer rows are its Icarus testbench and reset test and the stock OpenROAD fl
 corner changes, so they are given once. Unless a row says otherwise, the figures are those of the CI
 run of 2026-12-21 on a clean clone of commit 5634b28 (`.ci/run` with an empty HOME and a read-only
 copy of shared/ beside it, exit 0 in 2009 s), in which `signoff run signoff/column.toml` ended SIGNOFF
-PASS with its five planted faults caught, and every analog configuration ended SIGNOFF PASS. The
-commits after it change tests and documents only, and CI on commit bfc5c7f gave the same figures and
-verdicts, exit 0 in 1969 s.
+PASS with its five planted faults caught, and every analog configuration ended SIGNOFF PASS. CI on
+commit bfc5c7f (tests and documents changed) gave the same figures and verdicts, exit 0 in 1969 s. CI on
+commit c20840e, whose stability bench drives col_aps from the pixel, gave the same figures but for the
+DDS phase margins, which come from that run, exit 0 in 2039 s. The commits after it change documents
+only.
 
 | Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 70 C) |
 |---|---|---|---|---|
@@ -84,7 +86,7 @@ verdicts, exit 0 in 1969 s.
 | Threshold sigma near the dark level, same (threshold_sigma_dark_near, threshold_sigma_bright_near) | 10 mV | 0.48 and 0.41 mV | | |
 | DDS gain error, read from the pixel (dds_gain) | 3% | -0.45% | -0.21% | -0.76% |
 | Column supply current (supply_current) | 20 uA | 18.9 uA | | |
-| DDS loop phase margin, worse phase (dds_stability) | 60 deg | 81.9 deg | 81.3 deg | 82.1 deg |
+| DDS loop phase margin, worse phase, pixel on col_aps (dds_stability) | 60 deg | 82.0 deg | 81.4 deg | 82.1 deg |
 | Auto-zero loop phase margin (autozero_stability) | 45 deg | 89.7 deg | 82.8 deg | 90.8 deg |
 | Precharge against the replica level after one clock (precharge_settling) | 1 mV | 0.21 mV | 0.46 mV | 0.12 mV |
 | Frame-to-frame noise at vc, model estimate, worse level (noise) | 600 uV | 358 uV | 334 uV | 390 uV |
@@ -220,7 +222,7 @@ the run folders of the CI run named above, with the other benches beside them.
 
 | Run | Time |
 |---|---|
-| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 33.5 min (2009 s) on commit 5634b28, 32.8 min (1969 s) on commit bfc5c7f |
+| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 33.5 min (2009 s) on commit 5634b28, 32.8 min (1969 s) on bfc5c7f, 34.0 min (2039 s) on c20840e |
 | Of which: set-up, sizing tables, layout and tests | 1.5 min |
 | Of which: `signoff run signoff/column.toml`, its rows | 24.8 min (1490 s), 182 core-minutes |
 | Of which: its planted faults, after the rows | 7.3 min (436 s), set by half_caps_plate's three steps runs |

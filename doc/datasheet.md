@@ -98,7 +98,7 @@ clone, commit 5634b28), on the extracted layout.
 | DDS gain error from 2 | differences 0 to 0.3 V, read from the pixel | -0.76 | -0.45 | -0.21 | % | CI, dds bench |
 | DDS output at zero difference | read from the pixel | 0.395 | 0.396 | 0.397 | V | CI, dds bench |
 | DDS output | | 0.4 | | 1.0 | V | vref + 2 (Vreset - Vaps) |
-| DDS loop phase margin | worse of the two phases | 81.3 | 81.9 | 82.1 | deg | CI, stability bench |
+| DDS loop phase margin | worse of the two phases, pixel on col_aps | 81.4 | 82.0 | 82.1 | deg | CI of commit c20840e, stability bench |
 | Auto-zero loop phase margin | | 82.8 | 89.7 | 90.8 | deg | CI, stability bench |
 | Precharge error at the end of its clock | from 0.2 V and from vdd | 0.12 | 0.21 | 0.46 | mV | CI, precharge bench (limit 1 mV) |
 
