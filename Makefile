@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/column.toml
 CORNER ?= tt
 
-.PHONY: all setup tables rtl layout pictures curves test check signoff crossings scene sequencer flow lint clean
+.PHONY: all setup tables rtl layout pictures curves test check signoff crossings scene modes sequencer flow lint clean
 
 all: rtl tables layout
 
@@ -24,11 +24,30 @@ build/tables/done: tables/make_gmid.py tables/make_comparator_delay.py $(wildcar
 	$(PYTHON) tables/make_comparator_delay.py --out build/tables/comparator_delay.csv
 	touch $@
 
-rtl: build/rtl/sequencer_cosim.vvp
+# The co-simulation wrapper at its defaults, with the active row last in the frame, and with an exposure
+# change between 240 and 16 rows on its second control bit for the mode-change benches
+COSIM_SOURCES := rtl/sequencer.sv tb/sequencer_cosim.sv
+COSIM_ROW239 := -Psequencer_cosim.ACTIVE_ROW=239 -Psequencer_cosim.IDLE_ROW=0
+COSIM_MODES := -Psequencer_cosim.EXPOSURE=240 -Psequencer_cosim.CHANGED_EXPOSURE=16
 
-build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv tb/sequencer_cosim.sv
+rtl: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_cosim_row239.vvp build/rtl/sequencer_modes_row0.vvp \
+	build/rtl/sequencer_modes_row239.vvp
+
+build/rtl/sequencer_cosim.vvp: $(COSIM_SOURCES)
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv tb/sequencer_cosim.sv
+	iverilog -g2012 -Wall -o $@ $(COSIM_SOURCES)
+
+build/rtl/sequencer_cosim_row239.vvp: $(COSIM_SOURCES)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall $(COSIM_ROW239) -o $@ $(COSIM_SOURCES)
+
+build/rtl/sequencer_modes_row0.vvp: $(COSIM_SOURCES)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall $(COSIM_MODES) -o $@ $(COSIM_SOURCES)
+
+build/rtl/sequencer_modes_row239.vvp: $(COSIM_SOURCES)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall $(COSIM_MODES) $(COSIM_ROW239) -o $@ $(COSIM_SOURCES)
 
 # Every block script writes build/gds/CELL.gds; devices.py and picture.py are helpers, not cells
 LAYOUT_SCRIPTS := $(filter-out layout/devices.py layout/picture.py,$(wildcard layout/*.py))
@@ -91,6 +110,11 @@ scene: setup rtl
 	signoff sim $(CONFIG) scene --corner $(CORNER)
 	@cat build/signoff/column.sim.scene/spec/scene/$(CORNER)/post.log 2>/dev/null || \
 		find build/signoff/column.sim.scene -name 'run.log' -exec tail -n 20 {} \;
+
+# One change of exposure each way, the active row first and last in the frame, at typical, outside CI
+modes: setup rtl layout
+	signoff sim $(CONFIG) modes_row0 modes_row239 --corner tt --at shorten=0,1 -j 4 --out build/signoff/modes
+	@for log in build/signoff/modes/spec/modes_*/*/post.log; do echo "== $$log"; cat $$log; done
 
 clean:
 	rm -rf build tests/cases/written

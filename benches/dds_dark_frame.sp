@@ -1,6 +1,6 @@
-Dark pixel read by the DDS after a whole 2 ms frame
-* No light reaches pd, so its fall over the frame is the dark current's. The second read (row 1) is the one
-* with a whole frame of integration; the first reads pd from the end of the power-up reset.
+Dark pixel read by the DDS after one exposure, the whole 2 ms frame unless exposure is set
+* No light reaches pd, so its fall over the exposure is the dark current's. The second read (row 1) is the
+* one with a whole exposure of integration. The first reads pd from the end of the power-up reset.
 .param frame_period = 2m
 
 .include benches/supplies.spice

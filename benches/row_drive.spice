@@ -2,7 +2,20 @@
 
 .param tclk = {1/6e6}
 .param frame = {frame_period}
+.param row = {50*tclk}
 .param row_start = 20u
+
+* exposure in rows, the whole frame unless a bench sets it
+* A shorter exposure holds each row in reset from the end of its read until clock 43 of the row slot that
+* lies the exposure before its next read. A bench whose exposure fills the frame keeps the hold source at
+* vdd, so its lines are exactly those of a frame with no hold.
+.param exposure = {frame/row}
+.param held = {exposure*row < frame - 1n ? 1 : 0}
+.param hold_low = {held ? 0 : vdd}
+.param hold_width = {max(frame - exposure*row - 7*tclk, tclk)}
+.param release = {row_start + frame - exposure*row + 43*tclk}
+* photocurrents that set a level take it over this time
+.param exposure_time = {held ? exposure*row : frame}
 
 * row timing, in clocks from row_start; frame 0 stores an unreset level and frames 0 and 1 are blanked
 vs_in s_in 0 pulse(0 {vdd} {row_start} 1n 1n {38*tclk} {frame})
@@ -19,6 +32,8 @@ vrs_in rs_in 0 pulse(0 {vdd} {row_start} 1n 1n {50*tclk - 5n} {frame})
 vaz_in az_in 0 pulse(0 {vdd} {row_start + 31*tclk} 1n 1n {6*tclk} {frame})
 vrst_in rst_n_in 0 pulse({vdd} 0 {row_start + 39*tclk} 1n 1n {4*tclk} {frame})
 vidle_in idle_rst_n_in 0 pulse({vdd} 0 {row_start + 89*tclk} 1n 1n {4*tclk} {frame})
+vhold_in hold_n_in 0 pulse({vdd} {hold_low} {row_start + 50*tclk} 1n 1n {hold_width} {frame})
+vhold_idle_in hold_idle_n_in 0 pulse({vdd} {hold_low} {row_start + 100*tclk} 1n 1n {hold_width} {frame})
 
 * breakpoints 40 ns before every line edge
 * A quiet step that ends on a line edge is followed by one at 2*trtol*reltol of it, where the truncation
@@ -33,6 +48,9 @@ vbreak_minus breakpoints_minus 0 pulse(0 1 {row_start + 18*tclk - lead} {9.5*tcl
 vbreak_zero breakpoints_zero 0 pulse(0 1 {row_start + 30*tclk - lead} {tclk} {3*tclk} {3*tclk} {frame})
 vbreak_reset breakpoints_reset 0 pulse(0 1 {row_start + 38*tclk - lead} {tclk} {2*tclk} {2*tclk} {frame})
 vbreak_idle breakpoints_idle 0 pulse(0 1 {row_start + 50*tclk - 5n - lead} {39*tclk + 5n} {2*tclk} {2*tclk} {frame})
+* the start of the load row's hold, and both releases
+vbreak_hold breakpoints_hold 0 pulse(0 1 {row_start + 100*tclk - lead} {row} {tclk} {tclk} {frame})
+vbreak_release breakpoints_release 0 pulse(0 1 {release - lead} {row} {0.5*tclk} {0.5*tclk} {frame})
 
 * every photodiode is held in reset for the first microsecond, so no operating point starts it below ground
 vpower_up power_up_n 0 pwl(0 0 1u 0 {1u + 1n} {vdd})
@@ -48,5 +66,5 @@ xbuf_stbm stb_m_in vss vss vdd_drive vdd_drive stb_m sky130_fd_sc_hd__buf_2
 xbuf_lrst latch_rst_n_in vss vss vdd_drive vdd_drive latch_rst_n sky130_fd_sc_hd__buf_2
 xbuf_rs rs_in vss vss vdd_drive vdd_drive rs sky130_fd_sc_hd__buf_2
 xbuf_az az_in vss vss vdd_drive vdd_drive az sky130_fd_sc_hd__buf_2
-xbuf_rst rst_n_in power_up_n vss vss vdd_drive vdd_drive rst_n sky130_fd_sc_hd__and2_1
-xbuf_idle idle_rst_n_in power_up_n vss vss vdd_drive vdd_drive idle_rst_n sky130_fd_sc_hd__and2_4
+xbuf_rst rst_n_in hold_n_in power_up_n vss vss vdd_drive vdd_drive rst_n sky130_fd_sc_hd__and3_1
+xbuf_idle idle_rst_n_in hold_idle_n_in power_up_n vss vss vdd_drive vdd_drive idle_rst_n sky130_fd_sc_hd__and3_4

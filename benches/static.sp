@@ -18,8 +18,8 @@ cload_mid dds_mid 0 1p
 iibias_mid ibias_mid 0 1u
 ribias_mid ibias_mid 0 100meg
 
-* the dark pixel sees its own junction leakage alone
-iphoto pd_mid 0 {drop_mid*cpd/frame}
+* the dark pixel sees its own junction leakage alone, and the mid pixel reaches drop_mid over its exposure
+iphoto pd_mid 0 {drop_mid*cpd/exposure_time}
 
 .tran 100n {3*frame + row_start + 50*tclk} 0 10u
 

@@ -1,6 +1,7 @@
 * Photodiode steps of 140 and 60 mV in both directions at two signal levels (body of the steps bench)
 * Frames 0 and 1 are blanked. The photocurrent of frame k (light0 to light11) flows from the end of the
-* reset in frame k - 1, and dobcol.steps sets each one so that the realised steps fall in their windows.
+* reset in frame k - 1 and fills pd from its release, and dobcol.steps sets each one so that the realised
+* steps fall in their windows.
 .param frame_period = 2m
 
 .include benches/supplies.spice

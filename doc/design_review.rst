@@ -205,7 +205,7 @@ Review of the drawn column
 
 The drawn column was reviewed on its netlists, benches and one probed precharge run by a reviewer who had
 only the specification, the plan and the repository. Its findings are R18 to R24. R22 (the sequencer's
-array interface) comes with the exposure control and is not in this table yet.
+array interface) came with the exposure control and is in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -270,3 +270,72 @@ array interface) comes with the exposure control and is not in this table yet.
        both, and the model agreement takes the worse level.
      - Rows threshold_sigma_dark and threshold_sigma_bright (deep), threshold_sigma_dark_near and
        threshold_sigma_bright_near, and row model_agreement.
+
+Review of the exposure plan
+---------------------------
+
+The plan's section on exposure and frame length was reviewed by reading, by a reviewer who had only the
+specification, the plan and the repository. Its findings are R25 to R29, and R22 from the review above
+was built with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The sequencer drove one active and one idle row, the bench's view, where an array's row drivers
+       need addresses, and an exposure shorter than the frame needs a second row pointer.
+     - product
+     - The sequencer gives the read row's address with its select, auto-zero and reset pulse, the row
+       that enters its hold with a pulse at clock 50, and the row whose hold ends with a pulse at clock
+       43. The co-simulation wrapper in tb/ decodes one active and one idle row from them, with a hold
+       latch for each, as a row driver would.
+     - Row sequencer_bench (its testbench keeps the hold latches of all 240 rows and checks every
+       compared frame's exposure), row sequencer_reset, the flow rows, and the scene at tt, ss and ff
+       (rows function_typ and function).
+   * - R25
+     - With a new exposure taken at a frame start, the rows below it were released in the frame before,
+       still on the old value, so a change spoils two frames and not one.
+     - serious
+     - The strobes are blanked in the frame where a change takes effect and in the next. A change of
+       frame length alone blanks nothing.
+     - Row sequencer_bench (changes both ways in mid-frame, a change during a change's blanking, a
+       frame-length change alone), and the mode-change benches (`make modes`) with a lit pixel whose level
+       at the two exposures lies about 280 mV apart.
+   * - R26
+     - Blanked strobes leave an event stored before the change on the outputs for both blanked frames.
+     - serious
+     - latch_rst_n is pulsed for the first two clocks of the first blanked frame, before its first
+       strobe.
+     - Row sequencer_bench, and the mode-change benches, each changing the exposure right after a frame
+       whose comparison of the active row was an event, with the active row first and last in the frame.
+   * - R27
+     - The photodiode integrates through its own row, so a short exposure moves both thresholds by the
+       pixel's slope, to about 280 mV and 38 mV at one row.
+     - serious
+     - The exposure has a minimum of 16 rows, the shift is S x 20.5 / (50E - 39) on the brighter side
+       and S x 7.5 / (50E - 39) on the darker one, and the model takes its slope from the exposure.
+     - Rows detect_140_min_exposure and reject_60_min_exposure (the steps bench at 16 rows and tt, which
+       prints the shift measured at pd beside the formula's), and the model's unit test of the shift.
+   * - R28
+     - The locked stretch row (8.17 ms at 70 C) has no exposure, so a whole-frame default leaves its pixel
+       out of range, and giving it one would revise a locked row.
+     - serious
+     - The locked row keeps its definition and stays printed with its reason. A row of our own judges
+       the retention of vc over the 8.17 ms frame with a 240-row exposure.
+     - Row static_long_exposed at tt, ss and ff (70 C), the printed stretch row static_long_hot, and the
+       datasheet.
+   * - R29
+     - A hold from clock 39 would leave the release kick out of the DDS's reset sample and put the dark
+       pixel's output below the 0.4 V floor.
+     - serious
+     - The read row's reset stays the pulse of clocks 39 to 43, and the hold starts again at clock 50,
+       after the DDS read.
+     - Row dds_gain (the whole frame) and row dds_gain_exposed_hot (60-row exposure at ff), which print
+       the DDS zero. The dds bench checks on rst_n that the pixel is free at its read.
+

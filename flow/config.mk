@@ -13,8 +13,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(SEQUENCER_DIR)/sequencer.sdc
 
 # Floorplan
-export DIE_AREA = 0 0 70 70
-export CORE_AREA = 5 5 65 65
+export DIE_AREA = 0 0 120 120
+export CORE_AREA = 5 5 115 115
 export PLACE_DENSITY = 0.5
 
 # Timing corners

@@ -59,18 +59,28 @@ def test_zero_output_refuses_bad_inputs():
 # reads of the column bench, from synthetic rows
 
 RESET_LEVEL = 0.97
+REFERENCE = 0.4
 
 
-def row_waves(differences, gain=2.0, zero=0.396, rows=None, skip_fall=None, end=None):
-    """A column that reads its pixel once a row: row 0 dark, then one row for each difference."""
+def row_waves(differences, gain=2.0, zero=0.396, rows=None, skip_fall=None, end=None, frame=None, exposure=None,
+              step=10e-9):
+    """A column that reads its pixel once a frame, one row unless given: row 0 dark, then one row for each
+    difference. With an exposure, rst_n holds the pixel from clock 50 until its release."""
     rows = rows or len(differences) + 1
     row = timing.ROW_CLOCKS * timing.CLOCK_S
-    waves = Waves(end or (rows * row + 20e-6), step=10e-9)
+    frame = frame or row
+    waves = Waves(end or (rows * frame + 20e-6), step=step)
     waves.constant("vdd", VDD)
+    waves.constant("vref", REFERENCE)
     waves.constant("col_aps", RESET_LEVEL)
     waves.constant("dds_out", zero)
+    waves.constant("rst_n", VDD)
     for index in range(rows):
-        start = 20e-6 + index * row
+        start = 20e-6 + index * frame
+        waves.set("rst_n", timing.at(start, timing.RESET_START), timing.at(start, timing.RESET_END), 0.0)
+        if exposure:
+            release = start + frame - exposure * row + timing.RESET_END * timing.CLOCK_S
+            waves.set("rst_n", timing.at(start, timing.HOLD_START), release, 0.0)
         difference = ([0.0] + list(differences))[index] if index <= len(differences) else 0.0
         waves.set("v(rs)", start, start + row - 50e-9, VDD)
         if index != skip_fall:
@@ -191,6 +201,7 @@ def test_bench_prints_the_gain_error_of_the_column(gain, error_pct, signoff_envi
     assert 2 <= len(runs) <= dds_bench.CALIBRATIONS
     assert printed(output, "gain_error_pct") == pytest.approx(error_pct, abs=1e-3)
     assert printed(output, "dds_zero_v") == pytest.approx(0.395, abs=1e-5)
+    assert printed(output, "zero_mv") == pytest.approx(-5.0, abs=1e-2)
     assert printed(output, "difference_max_v") > 0.3
 
 
@@ -204,3 +215,109 @@ def test_bench_fails_when_the_plan_is_out_of_reach(signoff_environment, monkeypa
     monkeypatch.setattr(dds_bench.simulate, "run", clipped)
     assert dds_bench.main() == 1
     assert "gain_error_pct" not in capsys.readouterr().out
+
+
+# the exposed mode: real frames, each read after its own exposure
+
+FRAME_PERIOD = 2e-3
+EXPOSURE = 60
+DARK_DROP = 0.094
+
+
+def exposed_difference_of(light):
+    """Difference at col_aps of a read lit over a 60-row exposure, on top of the dark drop."""
+    return DARK_DROP + 1.7e10 * light - 2e20 * light ** 2
+
+
+def exposed_waves(lights, gain=2.0, zero=0.395, exposure=EXPOSURE):
+    return row_waves([exposed_difference_of(light) for light in lights], gain=gain, zero=zero, frame=FRAME_PERIOD,
+                     exposure=exposure, step=100e-9)
+
+
+@pytest.mark.parametrize("settings, expected", [
+    ({}, None),
+    ({"SIGNOFF_FRAME_PERIOD": "0.002"}, dds_bench.Framing(2e-3, 240)),
+    ({"SIGNOFF_FRAME_PERIOD": "0.002", "SIGNOFF_EXPOSURE": "60.0"}, dds_bench.Framing(2e-3, 60)),
+    ({"SIGNOFF_FRAME_PERIOD": "8.17e-3", "SIGNOFF_EXPOSURE": "980"}, dds_bench.Framing(8.17e-3, 980)),
+])
+def test_framing_from_the_row(settings, expected):
+    assert dds_bench.framing(settings) == expected
+
+
+@pytest.mark.parametrize("settings, message", [
+    ({"SIGNOFF_EXPOSURE": "60"}, "needs a frame period"),
+    ({"SIGNOFF_FRAME_PERIOD": "0.002", "SIGNOFF_EXPOSURE": "15"}, "not a whole number from 16"),
+    ({"SIGNOFF_FRAME_PERIOD": "0.002", "SIGNOFF_EXPOSURE": "60.5"}, "not a whole number from 16"),
+    ({"SIGNOFF_FRAME_PERIOD": "0.002", "SIGNOFF_EXPOSURE": "241"}, "not a whole number from 16"),
+    ({"SIGNOFF_FRAME_PERIOD": "8.17e-3", "SIGNOFF_EXPOSURE": "981"}, "not a whole number from 16"),
+    ({"SIGNOFF_FRAME_PERIOD": "1e-3", "SIGNOFF_EXPOSURE": "60"}, "shorter than the 240 rows"),
+])
+def test_framing_refuses_what_the_sequencer_cannot_run(settings, message):
+    with pytest.raises(ValueError, match=message):
+        dds_bench.framing(settings)
+
+
+def test_exposed_read_is_lit_from_its_release_to_clock_36():
+    framing = dds_bench.Framing(2e-3, 60)
+    assert framing.lit_time == pytest.approx(2993 * timing.CLOCK_S)
+    assert framing.held and not dds_bench.Framing(2e-3, 240).held
+    assert framing.parameters() == {"frame_period": 2e-3, "exposure": 60}
+
+
+def exposed_environment(monkeypatch, exposure=EXPOSURE):
+    monkeypatch.setenv("SIGNOFF_FRAME_PERIOD", f"{FRAME_PERIOD}")
+    monkeypatch.setenv("SIGNOFF_EXPOSURE", f"{exposure}")
+
+
+def test_exposed_bench_counts_the_plan_from_the_dark_read(signoff_environment, monkeypatch, capsys):
+    exposed_environment(monkeypatch)
+    runs = []
+
+    def column(name, body, parameters, *arguments, **options):
+        lights = [parameters[f"light{row}"] for row in range(1, len(dds_bench.PLAN) + 1)]
+        runs.append((body, parameters))
+        return read_back(exposed_waves(lights, gain=1.97), f"dds_exposed_{name}.raw")
+
+    monkeypatch.setattr(dds_bench.simulate, "run", column)
+    assert dds_bench.main() == 0
+    output = capsys.readouterr().out
+    body, parameters = runs[-1]
+    assert "exposure" in body and parameters["exposure"] == EXPOSURE and parameters["frame_period"] == FRAME_PERIOD
+    assert printed(output, "difference_min_v") == pytest.approx(DARK_DROP, abs=1e-6)
+    assert printed(output, "difference_max_v") - DARK_DROP == pytest.approx(0.303, abs=dds_bench.TOLERANCE)
+    assert printed(output, "gain_error_pct") == pytest.approx(-1.5, abs=1e-3)
+    # 0.395 V at zero difference against a 0.4 V reference, and the dark read less its 2 x 94 mV
+    assert printed(output, "zero_mv") == pytest.approx(-5.0, abs=1e-2)
+    assert printed(output, "dark_zero_mv") == pytest.approx(-5.0 - 0.03 * DARK_DROP * 1e3, abs=1e-2)
+    assert printed(output, "exposure_rows") == EXPOSURE
+
+
+def test_exposed_bench_fails_on_a_drive_without_the_hold(signoff_environment, monkeypatch, capsys):
+    exposed_environment(monkeypatch)
+
+    def unheld(name, body, parameters, *arguments, **options):
+        lights = [parameters[f"light{row}"] for row in range(1, len(dds_bench.PLAN) + 1)]
+        return read_back(exposed_waves(lights, exposure=None), f"dds_unheld_{name}.raw")
+
+    monkeypatch.setattr(dds_bench.simulate, "run", unheld)
+    assert dds_bench.main() == 1
+    output = capsys.readouterr()
+    assert "rst_n released" in output.err
+    assert "gain_error_pct" not in output.out
+
+
+def test_exposed_bench_fails_on_a_hold_across_the_read(signoff_environment, monkeypatch, capsys):
+    exposed_environment(monkeypatch)
+
+    def held_through(name, body, parameters, *arguments, **options):
+        lights = [parameters[f"light{row}"] for row in range(1, len(dds_bench.PLAN) + 1)]
+        waves = exposed_waves(lights)
+        # held again from clock 39, as R29 warns, so the read sees the pixel in reset
+        for index in range(len(dds_bench.PLAN) + 1):
+            start = 20e-6 + index * FRAME_PERIOD
+            waves.set("rst_n", timing.at(start, timing.RESET_START), timing.at(start, timing.HOLD_START), 0.0)
+        return read_back(waves, f"dds_held_through_{name}.raw")
+
+    monkeypatch.setattr(dds_bench.simulate, "run", held_through)
+    assert dds_bench.main() == 1
+    assert "rst_n held" in capsys.readouterr().err

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from dobcol import model, model_bench
+from dobcol import model, model_bench, timing
 
 
 def pixel(**changes):
@@ -227,3 +227,53 @@ def test_spice_numbers():
     assert model_bench.spice_number("2Meg") == pytest.approx(2e6)
     assert model_bench.spice_number("3m") == pytest.approx(3e-3)
     assert model_bench.spice_number("-1.5e-3") == pytest.approx(-1.5e-3)
+
+
+# the exposure: the pixel's slope comes from the exposure, not the frame
+
+def test_integration_time_runs_from_the_release_to_the_first_comparison():
+    # 50 E - 39 clocks, and the frame less 39 clocks by default
+    assert model.integration_time(2e-3, 16) == pytest.approx(761 / 6e6)
+    assert model.integration_time(2e-3) == pytest.approx(2e-3 - 39 / 6e6)
+    assert model.integration_time(8.17e-3, 240) == pytest.approx(11961 / 6e6)
+
+
+@pytest.mark.parametrize("exposure", [16, 60, 240])
+def test_shift_at_an_exposure_is_the_formula(exposure):
+    # a level S below reset at clock 4 shifts the brighter side by S x 20.5 / (50E - 39) and the darker
+    # side by S x 7.5 / (50E - 39)
+    drop = 0.3
+    level = HOLD["dark_level"] - drop
+    still_darker, still_brighter = model.referred_thresholds(model_bench.pixel_from(SMALL, HOLD, HOLD["dark_level"]))
+    darker, brighter = model.referred_thresholds(model_bench.pixel_from(SMALL, HOLD, level, exposure=exposure))
+    clocks = 50 * exposure - 39
+    assert brighter - still_brighter == pytest.approx(drop * 20.5 / clocks, rel=1e-9)
+    assert still_darker - darker == pytest.approx(drop * 7.5 / clocks, rel=1e-9)
+
+
+def test_shortest_exposure_shifts_8_and_3_mv():
+    pixel = model_bench.pixel_from(SMALL, HOLD, HOLD["dark_level"] - 0.3, exposure=16)
+    bright_shift = model.integration_shift(pixel.slope, timing.PLUS_STROBE_END)
+    dark_shift = model.integration_shift(pixel.slope, timing.MINUS_STROBE_END)
+    assert bright_shift == pytest.approx(8.08e-3, abs=0.01e-3)
+    assert dark_shift == pytest.approx(2.96e-3, abs=0.01e-3)
+
+
+def test_default_exposure_is_the_whole_frame_exactly():
+    assert model_bench.pixel_from(SMALL, HOLD, 1.59) == model_bench.pixel_from(SMALL, HOLD, 1.59, exposure=None)
+    # the slope as it was taken before the exposure, to the last bit
+    integration = timing.FRAME_S - (timing.RESET_END - timing.HIGH_STEP) * timing.CLOCK_S
+    assert model_bench.pixel_from(SMALL, HOLD, 1.59).slope == (HOLD["dark_level"] - 1.59) / integration
+
+
+@pytest.mark.parametrize("settings", [{}, {"SIGNOFF_FRAME_PERIOD": "0.002"},
+                                      {"SIGNOFF_FRAME_PERIOD": "0.002", "SIGNOFF_EXPOSURE": "240.0"}])
+def test_model_bench_runs_at_the_whole_frame(settings):
+    assert model_bench.exposure_from(settings) is None
+
+
+@pytest.mark.parametrize("settings", [{"SIGNOFF_EXPOSURE": "16"}, {"SIGNOFF_FRAME_PERIOD": "8.17e-3"},
+                                      {"SIGNOFF_FRAME_PERIOD": "0.002", "SIGNOFF_EXPOSURE": "60"}])
+def test_model_bench_refuses_a_framing_the_threshold_bench_does_not_run(settings):
+    with pytest.raises(ValueError, match="threshold bench"):
+        model_bench.exposure_from(settings)

@@ -2,13 +2,13 @@ import pytest
 
 from dobcol import sequencer_bench
 
-TRAILER = "tb/sequencer_tb.sv:139: $finish called at 17020331919 (1ps)\n"
+TRAILER = "tb/sequencer_tb.sv:346: $finish called at 31020442585 (1ps)\n"
 
 
 def test_known_answer():
-    log = ("mismatch in frame 2 row 0 clock 16.75: stb_p = 1, expected 0\n"
-           "failures = 2164\n" + TRAILER)
-    assert sequencer_bench.count(log, "failures") == 2164
+    log = ("mismatch in dut frame 1 slot 0 clock 14.75: stb_p = 1, expected 0\n"
+           "failures = 32640\n" + TRAILER)
+    assert sequencer_bench.count(log, "failures") == 32640
 
 
 def test_clean_run():

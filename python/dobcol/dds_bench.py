@@ -1,6 +1,8 @@
 """DDS bench: the DDS gain read from the active pixel, with photocurrents calibrated at the corner."""
 
+import os
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -8,7 +10,9 @@ from . import dds, events, post, simulate, threshold, timing
 
 # Planned differences at col_aps of reads 1 to 7, out of order so that a DDS that keeps part of the row
 # before shows. Read 1 is dark. The top lands a little past 0.3 V so that the whole range is covered.
+# With an exposure the plan counts from the dark read, which carries the dark drop of the exposure.
 PLAN = [0.0, 0.15, 0.303, 0.05, 0.25, 0.10, 0.20]
+DARK = PLAN.index(0.0)
 ROWS = len(PLAN) + 1
 TOLERANCE = 2e-3
 # the dark read holds only the dark current and the reset kick
@@ -19,10 +23,60 @@ CALIBRATIONS = 3
 CAPACITANCE_GUESS = 25e-15
 FOLLOWER_GAIN_GUESS = 0.84
 LIT_TIME = 36.5 * timing.CLOCK_S
+# an exposed read is lit from its release to clock 36 of its read
+LIGHT_OFF = 36
+
+ONE_ROW_BODY = "benches/dds.sp"
+EXPOSED_BODY = "benches/dds_exposed.sp"
 
 
-def first_guess(plan=PLAN):
-    return [difference / FOLLOWER_GAIN_GUESS * CAPACITANCE_GUESS / LIT_TIME for difference in plan]
+@dataclass(frozen=True)
+class Framing:
+    """Frame period in seconds and exposure in rows of the exposed mode."""
+
+    frame: float
+    exposure: float
+
+    @property
+    def lit_time(self):
+        return (self.exposure * timing.ROW_CLOCKS - (timing.RESET_END - LIGHT_OFF)) * timing.CLOCK_S
+
+    @property
+    def held(self):
+        return self.exposure * timing.ROW_S < self.frame - 1e-9
+
+    def parameters(self):
+        return {"frame_period": self.frame, "exposure": self.exposure}
+
+
+def framing(environment=None):
+    """The frame and exposure of the row's at values, or None for the one-row mode.
+
+    A frame period alone gives an exposure of the whole frame, which need not be a whole number of rows
+    (8.17 ms). An exposure alone has no frame to sit in, because the one-row mode reads its pixel in
+    every row.
+    """
+    environment = os.environ if environment is None else environment
+    exposure, frame = environment.get("SIGNOFF_EXPOSURE"), environment.get("SIGNOFF_FRAME_PERIOD")
+    if exposure is None and frame is None:
+        return None
+    if frame is None:
+        raise ValueError("an exposure needs a frame period (frame_period)")
+    frame = float(frame)
+    rows = frame / timing.ROW_S
+    if rows < timing.ROWS - 1e-6:
+        raise ValueError(f"a frame of {frame:g} s is shorter than the {timing.ROWS} rows that it reads")
+    if exposure is None:
+        return Framing(frame, rows)
+    value = float(exposure)
+    if value != round(value) or not timing.EXPOSURE_MIN <= value <= rows + 1e-6:
+        raise ValueError(f"an exposure of {exposure} rows is not a whole number from {timing.EXPOSURE_MIN} "
+                         f"to the frame's {rows:.6g}")
+    return Framing(frame, int(round(value)))
+
+
+def first_guess(plan=PLAN, lit_time=LIT_TIME):
+    return [difference / FOLLOWER_GAIN_GUESS * CAPACITANCE_GUESS / lit_time for difference in plan]
 
 
 def reads(plot, rows=ROWS):
@@ -53,6 +107,33 @@ def reads(plot, rows=ROWS):
 
 def differences(found):
     return [reset - sampled for sampled, reset, _ in found]
+
+
+def reference(plot, rows=ROWS):
+    """vref at the read clock, averaged over rows 1 to rows - 1."""
+    time, level = plot["time"], post.wave(plot, "vref")
+    starts = post.row_starts(plot, post.supply(plot))[1:rows]
+    return float(np.mean([events.sample(time, level, timing.at(start, timing.DDS_READ)) for start in starts]))
+
+
+def check_hold(plot, framing, rows=ROWS):
+    """That the pixel was held in reset between its reads and released an exposure before each of them.
+
+    rst_n is read a clock either side of each release and at the DDS read, so a drive that ignored the
+    exposure, or held the pixel across its own read, stops the bench.
+    """
+    vdd = post.supply(plot)
+    starts = post.row_starts(plot, vdd)
+    for row, start in enumerate(starts[1:rows], start=1):
+        release = start - framing.exposure * timing.ROW_S + timing.RESET_END * timing.CLOCK_S
+        wanted = [(release + timing.CLOCK_S, 1), (timing.at(start, timing.DDS_READ), 1)]
+        if framing.held:
+            wanted.append((release - timing.CLOCK_S, 0))
+        for instant, bit in wanted:
+            if post.level(plot, "rst_n", instant, vdd) != bit:
+                state = "released" if bit == 0 else "held"
+                raise post.BenchError(f"rst_n {state} at {instant * 1e6:.2f} us, row {row}, against an "
+                                      f"exposure of {framing.exposure} rows")
 
 
 def correct(lights, measured, plan=PLAN):
@@ -91,32 +172,56 @@ def on_plan(measured, plan=PLAN, tolerance=TOLERANCE):
 def main():
     try:
         header, netlist, folder = simulate.environment_paths()
-        body = simulate.body("benches/dds.sp")
-        lights = first_guess()
+        exposed = framing()
+        if exposed:
+            body = simulate.body(EXPOSED_BODY)
+            lights = first_guess(lit_time=exposed.lit_time)
+        else:
+            body = simulate.body(ONE_ROW_BODY)
+            lights = first_guess()
         for attempt in range(1, CALIBRATIONS + 1):
             parameters = {f"light{row}": light for row, light in enumerate(lights, start=1)}
+            if exposed:
+                parameters.update(exposed.parameters())
             plot = simulate.run(f"dds{attempt}", body, parameters, header, netlist, folder)
+            if exposed:
+                check_hold(plot, exposed)
             found = reads(plot)
             measured = differences(found)
             print(f"run {attempt}: differences " + " ".join(f"{value * 1e3:.2f}" for value in measured) + " mV")
-            if on_plan(measured):
+
+            # an exposed plan counts from the dark read
+            above = [value - measured[DARK] for value in measured] if exposed else measured
+            if on_plan(above):
                 break
             if attempt == CALIBRATIONS:
                 raise ValueError(f"the differences missed their plan after {CALIBRATIONS} runs")
-            lights = correct(lights, measured)
+            lights = correct(lights, above)
         order = np.argsort(measured)
         ranked = [measured[index] for index in order]
         outputs = [found[index][2] for index in order]
         worst = dds.gain_error(ranked, outputs)
         zero = dds.zero_output(ranked, outputs)
+        vref = reference(plot)
     except (simulate.SimulationError, post.BenchError, ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    dark_difference, dark_output = measured[DARK], found[DARK][2]
     for difference, output in zip(ranked, outputs):
         print(f"difference {difference * 1e3:7.2f} mV: dds_out {output:.4f} V")
+    if exposed:
+        print(f"exposure_rows = {exposed.exposure}")
+        print(f"frame_s = {exposed.frame:.6g}")
     print(f"difference_min_v = {ranked[0]:.5f}")
     print(f"difference_max_v = {ranked[-1]:.5f}")
+    print(f"dark_difference_mv = {dark_difference * 1e3:.3f}")
+    print(f"vref_v = {vref:.5f}")
     print(f"dds_zero_v = {zero:.5f}")
+
+    # the zero from the line through every read, and from the dark read less its own share
+    print(f"zero_mv = {(zero - vref) * 1e3:.3f}")
+    print(f"dark_zero_mv = {(dark_output - vref - dds.GAIN * dark_difference) * 1e3:.3f}")
     print(f"gain_error_pct = {worst * 100:.4f}")
     return 0
 

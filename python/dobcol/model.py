@@ -80,6 +80,20 @@ def offset_at_vc(injection, droop, kick, photodiode_share):
     return injection + droop - photodiode_share * kick
 
 
+def integration_time(frame, exposure=None):
+    """Time over which a read's level falls, from its release (clock 43) to the first comparison (clock 4).
+
+    exposure is in rows, and None is the whole frame.
+    """
+    span = frame if exposure is None else exposure * timing.ROW_S
+    return span - (timing.RESET_END - timing.HIGH_STEP) * timing.CLOCK_S
+
+
+def signal_slope(drop, frame, exposure=None):
+    """Fall rate of pd for a level drop below its reset level at the first comparison."""
+    return drop / integration_time(frame, exposure)
+
+
 def integration_shift(slope, decided_at):
     """pd change between the frame's first comparison instant (clock 4), where the steps are measured, and
     the instant that decides, less the same change of the stored frame up to its auto-zero (clock 37).

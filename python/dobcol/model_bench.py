@@ -79,10 +79,11 @@ def values(log, names, run):
     return found
 
 
-def pixel_from(small, hold, level, frame=timing.FRAME_S, dvreject=DVREJECT):
+def pixel_from(small, hold, level, frame=timing.FRAME_S, dvreject=DVREJECT, exposure=None):
     """The model's parameters from the two block runs. The hold run reads vc one frame after the store with
     vcomp at vcomp_hi, so the droop is its change less vcomp's share. The reference frame falls from the
-    dark level after its reset (clock 43) to level at the next row's clock 4."""
+    dark level after its release (clock 43) to level at the next read's clock 4, over the exposure in
+    rows, or over the whole frame when exposure is None."""
     for name in ("c_total", "c_comp", "c_aps", "c_pd", "c_pd_reset", "c_column_aps", "c_vcomp_line", "follower_gain"):
         if small[name] <= 0:
             raise ValueError(f"{name} = {small[name]:g} is not positive")
@@ -90,8 +91,7 @@ def pixel_from(small, hold, level, frame=timing.FRAME_S, dvreject=DVREJECT):
         raise ValueError("the two plates hold more than the whole of vc")
     if not 0 <= small["c_pd_vcomp"] + small["c_pd_vc"] < small["c_pd"]:
         raise ValueError("pd's coupling to vcomp and vc is negative or larger than pd")
-    integration = frame - (timing.RESET_END - timing.HIGH_STEP) * timing.CLOCK_S
-    slope = (hold["dark_level"] - level) / integration
+    slope = model.signal_slope(hold["dark_level"] - level, frame, exposure)
     if slope < 0:
         raise ValueError(f"the reference level {level:.4f} V lies above the dark level {hold['dark_level']:.4f} V")
     droop = hold["held_change"] - model.threshold_share(small["c_comp"], small["c_total"]) * hold["vcomp_change"]
@@ -104,7 +104,7 @@ def pixel_from(small, hold, level, frame=timing.FRAME_S, dvreject=DVREJECT):
                        c_pd_vcomp=small["c_pd_vcomp"], c_pd_vc=small["c_pd_vc"])
 
 
-def model_at(level, reference, cells, header, netlist, folder):
+def model_at(level, reference, cells, header, netlist, folder, exposure=None):
     """Small-signal and hold runs at one reference level of pd, and the model's pixel there."""
     log = simulate.run_deck(f"model_small_signal_{level}", simulate.body("benches/model_small_signal.sp"),
                             {"pd_level": reference}, header, netlist, folder, probe_copy(cells))
@@ -112,20 +112,38 @@ def model_at(level, reference, cells, header, netlist, folder):
     log = simulate.run_deck(f"model_hold_{level}", simulate.body("benches/model_hold.sp"),
                             {"pd_level": reference}, header, netlist, folder)
     hold = values(log, HOLD, f"model_hold_{level}")
-    return small, hold, pixel_from(small, hold, reference)
+    return small, hold, pixel_from(small, hold, reference, exposure=exposure)
+
+
+def exposure_from(environment=None):
+    """The exposure in rows that the row sets, or None for the whole frame.
+
+    The column's thresholds come from the threshold bench, which runs 2 ms frames with no hold, so the
+    model is compared only at that framing. Any other stops the bench rather than compare unlike cases.
+    """
+    environment = os.environ if environment is None else environment
+    frame = float(environment.get("SIGNOFF_FRAME_PERIOD", timing.FRAME_S))
+    rows = frame / timing.ROW_S
+    exposure = float(environment.get("SIGNOFF_EXPOSURE", rows))
+    if abs(frame - timing.FRAME_S) > 1e-9 or exposure < rows - 1e-6:
+        raise ValueError(f"the threshold bench finds the column's thresholds over whole {timing.FRAME_S * 1e3:g} ms "
+                         f"frames only, so the model is not judged at a frame of {frame:g} s and an exposure of "
+                         f"{exposure:g} rows")
+    return None
 
 
 def main():
     try:
         header, netlist, folder = simulate.environment_paths()
         temperature = float(os.environ["SIGNOFF_TEMP"])
+        exposure = exposure_from()
         cells = netlist.read_text()
 
         # transistors: the applied thresholds at both levels, and the reference level of each
         found = threshold_bench.both_levels(header, netlist, folder)
 
         # block runs at each reference level
-        models = {level: model_at(level, reference, cells, header, netlist, folder)
+        models = {level: model_at(level, reference, cells, header, netlist, folder, exposure)
                   for level, (_, _, reference) in found.items()}
         pd_vcomp, pd_vc = wiring(cells, "pd", "vcomp"), wiring(cells, "pd", "vc")
     except (simulate.SimulationError, post.BenchError, ValueError, KeyError) as error:

@@ -295,13 +295,119 @@ def static_bench(plot, blanked, pixels):
     return total, max(droops, key=abs)
 
 
+# Mode-change bench: the sequencer blanks two frames after reset and two from the frame where a new
+# exposure takes effect
+MODES_BLANKED = 2
+CHANGED = 3
+DECODED = CHANGED + MODES_BLANKED
+# the first strobe of a row closes on clock 14.5, so the latch reset must have ended by then
+FIRST_STROBE = 14.5
+# the case needs the lit pixel's level at the two exposures to differ by twice the 100 mV band
+LEVEL_APART = 0.2
+DECIDED = 0.14
+
+
+def frame_start(active_start, active_row):
+    return active_start - active_row * timing.ROW_S
+
+
+def strobes_in(plot, vdd, begin, end):
+    return [(name, edge) for name in ("stb_p", "stb_m") for edge in rising_edges(plot, name, vdd)
+            if begin <= edge < end]
+
+
+def latch_reset_pulses(plot, vdd, begin, end):
+    """Falling edges of latch_rst_n between two instants."""
+    time, reset = plot["time"], wave(plot, "latch_rst_n")
+    low = reset < vdd / 2
+    falls = np.nonzero(low[1:] & ~low[:-1])[0] + 1
+    return [float(time[index]) for index in falls if begin <= time[index] < end]
+
+
+def events_high(plot, vdd, begin, end):
+    time, event = plot["time"], wave(plot, "event")
+    high = np.nonzero((time >= begin) & (time < end) & (event > 0.3 * vdd))[0]
+    return [float(time[index]) for index in high]
+
+
+def decode(plot, start, step, vdd):
+    said, latches = read_change(plot, start, vdd)
+    if abs(step) >= DECIDED:
+        wanted = events.expected_change(step)
+    elif abs(step) <= 0.06:
+        wanted = events.NO_CHANGE
+    else:
+        raise BenchError(f"a step of {step * 1e3:+.1f} mV lies in neither class")
+    return said, wanted, latches
+
+
+def modes(plot, active_row):
+    """Frames that the column reads wrongly across one change of exposure.
+
+    Frames 0 and 1 are blanked after reset and frame 2 carries an event. The new exposure takes effect at
+    the start of frame 3, so frames 3 and 4 must show no event on the outputs once the latch reset of frame
+    3's first row has ended, and frame 5 must decode the unchanged pixel as no change.
+    """
+    vdd = supply(plot)
+    starts = row_starts(plot, vdd)
+    if len(starts) <= DECODED:
+        raise BenchError(f"only {len(starts)} frames ran, the bench decodes frame {DECODED}")
+    if timing.at(starts[DECODED], timing.EVENTS_READ) > plot["time"][-1]:
+        raise BenchError(f"frame {DECODED} ends before its events are read")
+    levels, steps = photodiode_steps(plot, starts)
+    # Frames start at row 0, and every row of frame 2 compares, not only the active one
+    frames = [frame_start(start, active_row) for start in starts]
+    wrong = set(latch_faults(plot, frames, MODES_BLANKED, vdd))
+
+    apart = levels[CHANGED + 1] - levels[CHANGED - 1]
+    print(f"pd at the old exposure {levels[CHANGED - 1]:.4f} V and at the new one {levels[CHANGED + 1]:.4f} V "
+          f"({apart * 1e3:+.1f} mV)")
+    if abs(apart) < LEVEL_APART:
+        raise BenchError(f"the two exposures put pd only {abs(apart) * 1e3:.1f} mV apart, the case needs "
+                         f"{LEVEL_APART * 1e3:.0f} mV")
+
+    # the change: a latch reset in the first row of frame 3, then two frames with no strobe and no event
+    first_strobe = frames[CHANGED] + FIRST_STROBE * timing.CLOCK_S
+    pulses = latch_reset_pulses(plot, vdd, frames[CHANGED], first_strobe)
+    if not pulses:
+        wrong.add(CHANGED)
+        print(f"frame {CHANGED}: no latch reset before the first strobe")
+    time, reset = plot["time"], wave(plot, "latch_rst_n")
+    after = np.nonzero((time >= (pulses[0] if pulses else frames[CHANGED])) & (reset > vdd / 2))[0]
+    cleared = float(time[after[0]]) + 1e-8 if len(after) else frames[CHANGED]
+    for frame in (CHANGED, CHANGED + 1):
+        begin = cleared if frame == CHANGED else frames[frame]
+        strobed = strobes_in(plot, vdd, begin, frames[frame + 1])
+        high = events_high(plot, vdd, begin, frames[frame + 1])
+        for name, edge in strobed[:1]:
+            wrong.add(frame)
+            print(f"frame {frame}: {name} strobed at {edge * 1e6:.2f} us in a blanked frame")
+        if high:
+            wrong.add(frame)
+            print(f"frame {frame}: event read 1 from {high[0] * 1e6:.2f} us in a blanked frame")
+        if not strobed and not high:
+            print(f"frame {frame}: pd {levels[frame]:.4f} V, blanked, no strobe and no event")
+
+    for frame in (CHANGED - 1, DECODED):
+        said, wanted, latches = decode(plot, starts[frame], steps[frame], vdd)
+        if frame == CHANGED - 1 and wanted == events.NO_CHANGE:
+            raise BenchError(f"frame {frame} must carry an event before the change, its step is "
+                             f"{steps[frame] * 1e3:+.1f} mV")
+        if said != wanted:
+            wrong.add(frame)
+        print(f"frame {frame}: pd {levels[frame]:.4f} V, step {steps[frame] * 1e3:+.1f} mV, expected {wanted}, "
+              f"read {said} (C+ {latches.plus} C- {latches.minus})")
+    return len(wrong)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["scene", "steps", "static"])
+    parser.add_argument("bench", choices=["scene", "steps", "static", "modes"])
     parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR or here)")
     parser.add_argument("--blanked", type=int, default=2)
     parser.add_argument("--cases", default="5,4", help="planned 140 mV and 60 mV steps (steps bench)")
     parser.add_argument("--pixels", default="dark,mid", help="static pixels (static bench)")
+    parser.add_argument("--active-row", type=int, default=0, help="row of the active pixel (mode-change bench)")
     options = parser.parse_args(arguments)
     path = Path(options.raw or Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{options.bench}.raw")
     try:
@@ -314,6 +420,8 @@ def main(arguments=None):
             print(f"missed_140 = {missed}")
             print(f"flagged_60 = {flagged}")
             print(f"compare_us = {longest * 1e6:.4f}")
+        elif options.bench == "modes":
+            print(f"errors = {modes(plot, options.active_row)}")
         else:
             count, droop = static_bench(plot, options.blanked, options.pixels.split(","))
             print(f"events = {count}")

@@ -33,7 +33,7 @@ def environment_paths():
 
 
 def run_deck(name, body, parameters, header, netlist, folder, definitions="", timeout=1200):
-    """Runs one deck (title, models, cells, extra definitions, parameters, bench body) and returns its log.
+    """Runs one deck (title, models, cells, extra definitions, bench body, parameters) and returns its log.
 
     A body that writes a raw file names it {raw}, which becomes NAME.raw in the run folder.
     """
@@ -43,8 +43,10 @@ def run_deck(name, body, parameters, header, netlist, folder, definitions="", ti
     if result.exists():
         result.unlink()
     lines = [f"{name} run of a column command bench", f".include {header}", f".include {netlist}", definitions]
+    # The parameters follow the body, so they override its defaults (the last .param of a name wins)
+    lines += [body.replace("{raw}", str(result))]
     lines += [f".param {key} = {value:.9g}" for key, value in parameters.items()]
-    lines += [body.replace("{raw}", str(result)), ".end"]
+    lines += [".end"]
     deck.write_text("\n".join(lines) + "\n")
     try:
         finished = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True,

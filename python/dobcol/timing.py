@@ -4,7 +4,10 @@ CLOCK_HZ = 6e6
 CLOCK_S = 1 / CLOCK_HZ
 ROW_CLOCKS = 50
 ROWS = 240
+ROW_S = ROW_CLOCKS * CLOCK_S
 FRAME_S = ROWS * ROW_CLOCKS * CLOCK_S
+# shortest exposure, in rows
+EXPOSURE_MIN = 16
 
 SAMPLE_END = 38
 HIGH_STEP = 4
@@ -17,6 +20,9 @@ ZERO_END = 37
 RESET_START = 39
 RESET_END = 43
 DDS_READ = 49
+# start of a row's reset hold, which lasts to its release at RESET_END when the exposure is shorter
+# than the frame
+HOLD_START = 50
 EVENTS_READ = 34
 
 

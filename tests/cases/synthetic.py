@@ -104,12 +104,50 @@ def scene_waves(steps_mv, decisions, dds_gain=2.0, frame=FRAME, strobed_from=2):
             waves.set("v(stb_p)", timing.at(start, 14.5), timing.at(start, timing.PLUS_STROBE_END), VDD)
             waves.set("v(stb_m)", timing.at(start, 27.5), timing.at(start, timing.MINUS_STROBE_END), VDD)
         if frame_index >= 2:
-            plus, minus = decisions[frame_index - 2]
-            end = waves.time[-1] + frame
-            waves.set("v(c_plus)", timing.at(start, 15), end, VDD * plus)
-            waves.set("v(c_minus)", timing.at(start, 28), end, VDD * minus)
-            waves.set("v(event)", timing.at(start, 15), end, VDD * (plus == 0))
-            waves.set("v(polarity)", timing.at(start, 15), end, VDD)
-            waves.set("v(event)", timing.at(start, 28), end, VDD * (plus == minus))
-            waves.set("v(polarity)", timing.at(start, 28), end, VDD * (not (plus and minus)))
+            decide(waves, start, waves.time[-1] + frame, *decisions[frame_index - 2])
+    return waves
+
+
+def decide(waves, start, end, plus, minus):
+    """Latches and outputs of a row that latches C+ at clock 15 and C- at clock 28, held until end."""
+    waves.set("v(c_plus)", timing.at(start, 15), end, VDD * plus)
+    waves.set("v(c_minus)", timing.at(start, 28), end, VDD * minus)
+    waves.set("v(event)", timing.at(start, 15), end, VDD * (plus == 0))
+    waves.set("v(polarity)", timing.at(start, 15), end, VDD)
+    waves.set("v(event)", timing.at(start, 28), end, VDD * (plus == minus))
+    waves.set("v(polarity)", timing.at(start, 28), end, VDD * (not (plus and minus)))
+
+
+def modes_waves(levels, decisions, latch_reset=True, strobed=(2, 5), frame=FRAME):
+    """A column across one change of exposure: six frames of one row each, the change taking effect in
+    frame 3.
+
+    levels[k] is pd at frame k, and decisions maps each strobed frame to its (C+, C-) pair, which stays on
+    the latches until a latch reset. With latch_reset the sequencer pulses latch_rst_n for the first two
+    clocks of frame 3.
+    """
+    waves = Waves(6 * frame + 20e-6)
+    waves.constant("v(vdd)", VDD)
+    waves.constant("v(c_plus)", VDD)
+    waves.constant("v(polarity)", VDD)
+    waves.constant("v(latch_rst_n)", VDD)
+    waves.set("v(latch_rst_n)", 0, 0.5e-6, 0.0)
+    for name in ("v(rs)", "v(event)", "v(c_minus)", "v(stb_p)", "v(stb_m)", "v(pd)"):
+        waves.constant(name, 0.0)
+    end = waves.time[-1] + frame
+    for index, level in enumerate(levels):
+        start = 1e-6 + index * frame
+        waves.set("v(pd)", start - 0.5e-6, start + frame, level)
+        waves.set("v(rs)", start, timing.at(start, timing.ROW_CLOCKS), VDD)
+        if index == 3 and latch_reset:
+            waves.set("v(latch_rst_n)", start, timing.at(start, 2), 0.0)
+            waves.set("v(c_plus)", start, end, VDD)
+            waves.set("v(c_minus)", start, end, 0.0)
+            waves.set("v(event)", start, end, 0.0)
+            waves.set("v(polarity)", start, end, VDD)
+        if index in strobed:
+            waves.set("v(stb_p)", timing.at(start, 14.5), timing.at(start, timing.PLUS_STROBE_END), VDD)
+            waves.set("v(stb_m)", timing.at(start, 27.5), timing.at(start, timing.MINUS_STROBE_END), VDD)
+        if index in decisions:
+            decide(waves, start, end, *decisions[index])
     return waves

@@ -12,8 +12,11 @@ The column is hand-written SPICE on the kit's devices, one block a file in `cell
 delay tables that `make tables` generates in ngspice (`tables/`). Every block is drawn by a gdstk script
 of its own in `layout/`, and the column's benches simulate the netlists that Magic extracts from those
 layouts. A SystemVerilog row sequencer (`rtl/sequencer.sv`) runs inside ngspice through d_cosim and
-Icarus and drives the column through kit buffers. One active pixel is simulated in a column of 240 rows,
-and the other 239 pixels are one load instance with m = 239.
+Icarus and drives the column through kit buffers. It gives an array's row drivers the read row's address
+with its select, auto-zero and reset pulses, and the addresses and pulses of each row's reset hold, which
+sets the exposure apart from the frame (16 rows up to a frame of 240 to 1023 rows). One active pixel is
+simulated in a column of 240 rows, and the other 239 pixels are one load instance with m = 239. The
+co-simulation wrapper (`tb/sequencer_cosim.sv`) decodes their row lines as two row drivers would.
 
 ```
  rst_n rs az (row lines)                  vcomp_rest vcomp_hi vcomp_lo   cmp_hi cmp_lo
@@ -42,7 +45,7 @@ Two commands do all the set-up on a fresh machine of the project's kind (ngspice
 | `make scene` | Installs the Python package, builds the co-simulated sequencer and simulates the whole column at typical for five frames, then prints the decoded event and DDS output of every frame |
 | `make check` | Installs, draws the layout, runs the measurement tests (pytest), then `signoff run` whole on every configuration in `signoff/`, side by side |
 
-`make scene CORNER=ss` runs another corner. `make layout` writes every cell's GDS to `build/gds/`,
+`make scene CORNER=ss` runs another corner. `make modes` runs the mode-change benches (a change of exposure each way, with the active row first and last in the frame, at typical), which take 20 to 25 minutes on four cores and run outside CI. `make layout` writes every cell's GDS to `build/gds/`,
 `make pictures` redraws the layout pictures in `doc/`, `make crossings` runs each block's shortest bench
 at the crossings of the operating ranges (doc/crossings.md), and `make tables` regenerates the sizing
 tables in `build/tables/`. Sign-off requires the committed copies in `tables/` to equal them, so copy
@@ -146,7 +149,7 @@ must turn a passing check into a failing one.
 |---|---|---|
 | swapped_polarity | the event decoding reads the polarity output the wrong way round | the measurement tests (pytest) |
 | dds_gain_halved | the DDS's nominal gain typed as 1 | the measurement tests (pytest) |
-| half_caps_plate | Caps drawn and netlisted at half its length, which roughly doubles the thresholds (and the model's) | row detect_140 |
+| half_caps_plate | Caps drawn and netlisted at half its length, which roughly doubles the thresholds (and the model's) | row detect_140_low_supply (ff at 1.62 V, one steps run) |
 | dds_unit_swapped | one C1 unit of the DDS drawn as C2, for a gain of 1.33 | row dds_gain |
 | early_strobes | the sequencer unblanks the strobes one frame early | row sequencer_bench |
 | narrow_ccomp_plate | a Ccomp plate drawn 1 um narrower than its schematic | the pixel's LVS (signoff/pixel.toml) |

@@ -48,6 +48,22 @@ trip level and the column reports a darker event.
 | dds_out | output | vref + 2 (Vreset - Vaps), 0.4 to 1.0 V | settled by clock 49 |
 | event, polarity | output | rail to rail | valid from clock 30 to clock 14 of the next row |
 
+The row sequencer (rtl/sequencer.sv) runs from the 6 MHz clock and drives the column lines above and the
+array's row drivers. It gives the row drivers two addresses and their pulses rather than decoded lines.
+Each row driver keeps a hold latch, which the hold pulse sets for hold_row and the release pulse clears for
+release_row, and it asserts its row's reset while read_reset names its row or its latch is set.
+
+| Port | Direction | Width | Notes |
+|---|---|---|---|
+| clk, reset_n | input | 1 | 6 MHz, asynchronous reset |
+| exposure | input | 10 | rows, 16 to the frame length, taken at a frame start |
+| frame_rows | input | 10 | rows, 240 to 1023, taken at a frame start |
+| s, cmp_hi, cmp_lo, pre, cmp_en, stb_p, stb_m, latch_rst_n | output | 1 each | column lines |
+| read_row | output | 8 | row read in this slot |
+| rs, az, read_reset | output | 1 each | select, auto-zero and reset pulse of read_row |
+| hold_row, hold_pulse | output | 8, 1 | row that enters its reset hold, and the one-clock pulse at clock 50 |
+| release_row, release_pulse | output | 8, 1 | row whose hold ends, and the one-clock pulse from clock 43 |
+
 dVreject (84 mV) is the band times the follower gain at typical, so vcomp_hi and vcomp_lo must come from
 levels that do not track the corner. The inputs from the sequencer are buffered by sky130_fd_sc_hd
 drivers, and the benches drive every line through such a buffer.
@@ -69,10 +85,57 @@ clock edge, so each latch has closed half a clock (83 ns) before the edge that m
 | 38 | s falls | DDS holds |
 | 39 to 43 | rst_n low | hard reset of the photodiode to vdd |
 | 49 | | dds_out read |
-| 50 | rs falls | next row |
+| 50 | rs falls, hold_pulse | next row, and the row just read held in reset when the exposure is shorter than the frame |
+| 43 of the release slot | release_pulse | hold ends, the photodiode starts its exposure |
 
-The row sequencer in rtl/sequencer.sv makes these lines from a 6 MHz clock for the active row and holds
-the latch strobes low for the first two frames after reset (see below).
+The row sequencer makes these lines from a 6 MHz clock and holds the latch strobes low for the first two
+frames after reset and after a change of exposure (see below).
+
+## Exposure and frame length
+
+At 70 C the photodiode's dark current, not the light, sets how long a pixel can integrate, so the
+exposure is set apart from the frame. After its read a row is reset by its usual pulse (clocks 39 to 43,
+so both DDS samples carry the kick of the reset's release), held in reset again from clock 50 and
+released at clock 43 of the row slot that lies the exposure before its next read. The frame is set in
+rows too. A frame of more than 240 rows reads the same 240 rows and then leaves every column line still
+until the next frame. With the defaults, an exposure of the whole frame and 240 rows, the timing is
+exactly that of the table above and no row is ever held.
+
+| Setting | Range | Default | Figure | Source |
+|---|---|---|---|---|
+| Frame length | 240 to 1023 rows (2 ms to 8.5 ms) | 240 rows | | sequencer testbench (240 and 981 rows) |
+| Exposure | 16 rows to the frame length | the frame length | | sequencer testbench (16, 100, 240 and 500 rows) |
+| Longest exposure that keeps a dark pixel in range at 70 C | ff 1.98 V, tt 1.8 V, ss 1.62 V | | 190, 155 and 120 rows | schematic runs of the dark pixel and the DDS, see below |
+| Longest exposure at each corner's own temperature | tt 27 C, ss 0 C | | the whole frame | model bench (dark fall 5.2 and 0.28 mV a frame) |
+| Threshold shift at the shortest exposure, S = 0.3 V | brighter and darker | | 8.1 and 3.0 mV | formula below, steps run at 16 rows |
+| Cost of an exposure change | | | two blanked frames and a latch reset | sequencer testbench, mode-change bench |
+| Cost of a frame-length change alone | | | none | sequencer testbench |
+| Column supply current, 240-row frame | tt | | 18.9 uA | CI, supply bench |
+| Column supply current, 981-row frame | tt | | 16.1 uA | supply and idle runs, see below |
+
+**Dark pixel at 70 C.** A dark pixel stays in range while col_aps stays above the sink's 0.25 V and its
+DDS output, with 0.3 V of signal on top of the dark drop, stays below the top of the DDS's linear range.
+That top, where a 25 mV step of col_aps still moves dds_out by 2 within 1%, lies at 1.64 V (ff), 1.44 V
+(tt) and 1.29 V (ss) at 70 C (`signoff sim signoff/column.toml dds_range --corner X --at temp=70`, which
+drives the DDS alone through 40 kOhm and 1 pF). The dark drop over each exposure comes from
+`signoff sim signoff/column.toml dds_dark_frame --corner X --at temp=70 --at exposure=E` on the
+extracted layout. The DDS range sets the limit at every corner. The steps and DDS rows at ff and 70 C use
+60 rows (0.5 ms), where the dark read sits 119 mV below the reset level at col_aps.
+
+**Thresholds at short exposures.** The photodiode keeps integrating through its own row, from clock 4
+to the strobes and to the end of the auto-zero at clock 37, which stores the reference. A pixel S below
+its reset level at clock 4 after an exposure of E rows therefore moves the brighter threshold by about
+S x 20.5 / (50E - 39) and the darker one by S x 7.5 / (50E - 39), which is why the exposure has a
+minimum of 16 rows. The model takes its signal slope from the exposure in the same way. The steps run at
+16 rows and tt (row detect_140_min_exposure) measures the shift at pd as 4.4 mV on the brighter side and
+-0.3 mV on the darker side at S = 0.23 V. pd also moves with the row's line edges, by -0.6 mV and
+-2.1 mV at the whole frame, and without that part the run gives 5.0 and 1.8 mV against 5.8 and 2.1 mV
+from the formula.
+
+**Supply current in each mode.** An idle row slot draws 15.2 uA at tt, the column's bias alone
+(`signoff sim signoff/column.toml supply_idle --corner tt`), so a 981-row frame averages
+(240 x 18.86 + 741 x 15.20) / 981 = 16.1 uA. The hold adds only the photocurrent through the reset
+device, a few pA, which the run cannot resolve.
 
 ## Electrical characteristics
 
@@ -271,9 +334,22 @@ latch reset leaves C+ C- = 1 0.
 static pixel, so every pixel reports one darker event. A step down reports one brighter event. The next
 frame is compared against a frame from the new level and reads correctly.
 
-**Dark current limits the frame period when hot.** At ff, 1.98 V and 70 C a dark photodiode falls by
-about 450 mV in one 2 ms frame. Over the 8.17 ms frame of the stretch row it falls below the follower's
-range, where the pixel can no longer see, so frames longer than 2 ms are not supported at 70 C.
+**Two blanked frames after a change of exposure.** A new exposure takes effect at the next frame start,
+but the rows below it were released in the frame before, still on the old value. Every pixel then
+compares unlike exposures in the frame where the change takes effect or in the next one, so the
+sequencer blanks the strobes in both and pulses latch_rst_n for the first two clocks of the first, which
+clears an event stored before the change. A change of frame length alone compares like exposures and
+blanks nothing. The mode-change benches show this on the extracted layout at tt (`make modes`, four runs
+of 2026-12-22, 21 minutes on four cores): a lit pixel whose level lies 226 to 234 mV apart at 240 and
+16 rows, the exposure changed each way right after a frame in which the active pixel read an event, with
+the active row first and last in the frame. In every run the outputs read no event and no strobe in
+either blanked frame, and the first compared frame reads the unchanged pixel as no change.
+
+**Dark current limits the exposure when hot.** At ff, 1.98 V and 70 C a dark photodiode falls by about
+450 mV in a whole 2 ms frame, and over a whole 8.17 ms frame it falls below the follower's range, where
+the pixel can no longer see. With an exposure set apart from the frame, the column works at 70 C with
+an exposure of up to 190 rows at ff (the table in "Exposure and frame length"), and a frame of 8.17 ms
+with a 240-row exposure holds a static scene with no event at tt, ss and ff (row static_long_exposed).
 
 **Signal range at the low supply when hot.** At ff, 1.62 V and 70 C detection is shown for photodiode
 levels from that corner's dark level down to 275 mV below it, where col_aps stays at 0.27 V or more,
@@ -281,6 +357,8 @@ just above the sink's compliance of 0.25 V.
 
 ## Not met
 
-Every row of the column is met. The stretch row (no event on a static scene at 70 C with an 8.17 ms
-frame) has nothing to judge, because over that frame every judged pixel falls below the follower's
-range at 70 C, and it stays printed as not measured.
+Every row of the column is met. The stretch row static_long_hot (no event on a static scene at 70 C
+with an 8.17 ms frame) keeps its whole-frame exposure and has nothing to judge, because over that frame
+every judged pixel falls below the follower's range at 70 C, so it stays printed as not measured. The
+row static_long_exposed judges what it was meant to judge, vc held over the 8.17 ms frame, with a
+240-row exposure, and is met.

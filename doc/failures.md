@@ -430,3 +430,20 @@ still closed on the rising clock edge at clocks 17 and 30, together with pre and
 hold-time fault of the first entry above. The column benches and the sequencer had moved to the falling
 edges, but this bench, which no row reads, had not. Its strobes now run from 14.5 to 16.5 and from 27.5
 to 29.5, and it reports no wrong decision at ss (0.168 us to the latch level, trip offset -0.63 mV).
+
+## Sequencer placement failed in its old die
+
+With the exposure, the frame length and the three row pointers, the synthesised sequencer grew from about
+1400 um2 to 4800 um2 (479 cells), 173% of the old 60 um core, and global placement stopped (GPL-0301).
+The die is now 120 um square with a 110 um core, 41% utilised at floorplan as before, and the routing,
+setup and hold rows are met (47.7 ns setup and 0.10 ns hold slack from `python3 flow/run_flow.py`).
+
+## Mode-change run stopped with pd below ground
+
+The first mode-change run from 16 to 240 rows with the active row last in the frame stopped at 1.732 ms
+with "Timestep too small ... trouble with node rs", at clock 49 of row 206, where no line moves. A saved
+run to that instant showed pd at -0.10 V. Before its first read the active row is neither reset nor held,
+and the light set for a 16-row exposure (35 pA) ran from time zero, so it had driven the photodiode's
+junction into forward bias over 1.7 ms. The breakpoint sources alone ran to 4 ms without trouble. The
+light now starts at the end of the active row's first reset, and the run goes through. Nothing in the
+sequencer or the column changed.
