@@ -27,6 +27,10 @@ NEAR = Level("near", 0.05, "brighter")
 DEEP_START = (0.105, 0.093)
 DEEP_SPREAD = 0.004
 NEAR_SPREAD = 0.002
+# The mismatch samples run at typical, where the thresholds lie within a few tenths of a millivolt of the
+# nominal ones, so their searches start there and take a narrower first step, which saves a run a level.
+SAMPLE_START = (0.104, 0.0925)
+SAMPLE_SPREAD = 0.0015
 
 
 class Comparisons:
@@ -89,16 +93,16 @@ class Comparisons:
                                brighter_step, said_brighter == events.BRIGHTER)
 
 
-def both_levels(header, netlist, folder):
+def both_levels(header, netlist, folder, start=DEEP_START, spreads=(DEEP_SPREAD, NEAR_SPREAD)):
     """Thresholds deep in the range and near the dark level, with each reference level of pd."""
     body = simulate.body("benches/threshold.sp")
     found = {}
     deep = Comparisons(body, header, netlist, folder, DEEP)
-    darker, brighter, _ = threshold.search(deep, start=DEEP_START, spread=DEEP_SPREAD)
+    darker, brighter, _ = threshold.search(deep, start=start, spread=spreads[0])
     found[DEEP.name] = (darker, brighter, deep.levels[1])
     # the deep level's slopes are a closer guess than the capacitance
     near = Comparisons(body, header, netlist, folder, NEAR, slopes=deep.slopes)
-    darker, brighter, _ = threshold.search(near, start=(darker, brighter), spread=NEAR_SPREAD)
+    darker, brighter, _ = threshold.search(near, start=(darker, brighter), spread=spreads[1])
     found[NEAR.name] = (darker, brighter, near.levels[1])
     return found
 
@@ -106,7 +110,7 @@ def both_levels(header, netlist, folder):
 def main():
     try:
         header, netlist, folder = simulate.environment_paths()
-        found = both_levels(header, netlist, folder)
+        found = both_levels(header, netlist, folder, SAMPLE_START, (SAMPLE_SPREAD, SAMPLE_SPREAD))
     except (simulate.SimulationError, post.BenchError, ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -150,7 +150,7 @@ must turn a passing check into a failing one.
 | swapped_polarity | the event decoding reads the polarity output the wrong way round | the measurement tests (pytest) |
 | dds_gain_halved | the DDS's nominal gain typed as 1 | the measurement tests (pytest) |
 | half_caps_plate | Caps drawn and netlisted at half its length, which roughly doubles the thresholds (and the model's) | row detect_140_low_supply (ff at 1.62 V, one steps run) |
-| dds_unit_swapped | one C1 unit of the DDS drawn as C2, for a gain of 1.33 | row dds_gain |
+| dds_unit_swapped | one C1 unit of the DDS drawn as C2, for a gain of 1.33 | row dds_gain_exposed_hot (ff, one dds run) |
 | early_strobes | the sequencer unblanks the strobes one frame early | row sequencer_bench |
 | narrow_ccomp_plate | a Ccomp plate drawn 1 um narrower than its schematic | the pixel's LVS (signoff/pixel.toml) |
 
