@@ -69,13 +69,10 @@ layout. The noise row is the model's estimate and the model_agreement row compar
 column, both with the model's parameters from block runs of the extracted layout at the corner. The
 sequencer rows are its Icarus testbench and reset test and the stock OpenROAD flow, which no analog
 corner changes, so they are given once. Unless a row says otherwise, the figures are those of the CI
-run of 2026-12-21 on a clean clone of commit 5634b28 (`.ci/run` with an empty HOME and a read-only
-copy of shared/ beside it, exit 0 in 2009 s), in which `signoff run signoff/column.toml` ended SIGNOFF
-PASS with its five planted faults caught, and every analog configuration ended SIGNOFF PASS. CI on
-commit bfc5c7f (tests and documents changed) gave the same figures and verdicts, exit 0 in 1969 s. CI on
-commit c20840e, whose stability bench drives col_aps from the pixel, gave the same figures but for the
-DDS phase margins, which come from that run, exit 0 in 2039 s. The commits after it change documents
-only.
+run of 2026-12-22 on a clean clone of commit 92e7a73 (`.ci/run` with an empty HOME and a read-only
+copy of shared/ beside it, exit 0 in 2015 s), in which `signoff run signoff/column.toml` ended SIGNOFF
+PASS with its five planted faults caught, and every analog configuration ended SIGNOFF PASS. The
+commits after it change documents only.
 
 | Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 70 C) |
 |---|---|---|---|---|
@@ -85,20 +82,24 @@ only.
 | Same, ff at 1.62 V and 70 C (detect_140_low_supply, reject_60_low_supply) | 0 | | | 0 and 0 |
 | Static scene events (static_fast_hot) | 0 | | | 0 |
 | Vcomp step to latch level, 140 mV (compare_time) | 2 us | | 0.169 us | |
-| Threshold sigma deep in the range, darker and brighter side, 30 samples (threshold_sigma_dark, threshold_sigma_bright) | 10 mV | 0.48 and 0.40 mV | | |
-| Threshold sigma near the dark level, same (threshold_sigma_dark_near, threshold_sigma_bright_near) | 10 mV | 0.48 and 0.41 mV | | |
+| Threshold sigma deep in the range, darker and brighter side, 30 samples (threshold_sigma_dark, threshold_sigma_bright) | 10 mV | 0.48 and 0.54 mV | | |
+| Threshold sigma near the dark level, same (threshold_sigma_dark_near, threshold_sigma_bright_near) | 10 mV | 0.50 and 0.52 mV | | |
 | DDS gain error, read from the pixel (dds_gain) | 3% | -0.45% | -0.21% | -0.76% |
 | Column supply current (supply_current) | 20 uA | 18.9 uA | | |
 | DDS loop phase margin, worse phase, pixel on col_aps (dds_stability) | 60 deg | 82.0 deg | 81.4 deg | 82.1 deg |
 | Auto-zero loop phase margin (autozero_stability) | 45 deg | 89.7 deg | 82.8 deg | 90.8 deg |
 | Precharge against the replica level after one clock (precharge_settling) | 1 mV | 0.21 mV | 0.46 mV | 0.12 mV |
 | Frame-to-frame noise at vc, model estimate, worse level (noise) | 600 uV | 358 uV | 334 uV | 390 uV |
-| Referred threshold, model against transistors, worse level (model_agreement) | 5 mV | 0.84 mV | 1.36 mV | 2.65 mV |
+| Referred threshold, model against transistors, worse level (model_agreement) | 5 mV | 0.83 mV | 1.36 mV | 2.36 mV |
 | Sequencer testbench failures (sequencer_bench) | 0 checks | 0 | | |
 | Sequencer outputs unknown after reset (sequencer_reset) | 0 outputs | 0 | | |
 | Sequencer routing and DRC violations (sequencer_routing) | 0 | 0 | | |
 | Sequencer worst setup slack, slow and fast Liberty corners, 5% derate (sequencer_setup) | 0 ns | 47.8 ns | | |
 | Sequencer worst hold slack, same (sequencer_hold) | 0 ns | 0.10 ns | | |
+| DDS gain error, 60-row exposure at 70 C, from the dark read (dds_gain_exposed_hot) | 3% | | | -0.37% |
+| 140 mV steps missed and 60 mV steps flagged, 60-row exposure at 70 C (detect_140_exposed_hot, reject_60_exposed_hot) | 0 | | | 0 and 0 |
+| Same, 16-row exposure (detect_140_min_exposure, reject_60_min_exposure) | 0 | 0 and 0 | | |
+| Static scene at 70 C, 8.17 ms frame, 240-row exposure (static_long_exposed) | 0 events | 0 | 0 | 0 |
 | Static scene at 70 C, 8.17 ms frame (static_long_hot, stretch) | 0 events | no frame in range | no frame in range | no frame in range |
 
 The scene reads the right event and polarity in every frame at every corner, with no closed latch
@@ -107,9 +108,14 @@ difference lies in 0 to 0.3 V. The DDS row reads the active pixel through its fo
 the 239 load pixels every row, with photocurrents calibrated onto seven differences from 0 to 0.303 V
 at col_aps (DDS zero 0.396, 0.397 and 0.395 V). At ff and 70 C a whole 2 ms frame saturates the analog
 readout: a dark photodiode falls 447 mV, col_aps 378 mV, and dds_out reads 1.15 V, above the 1.0 V top
-of its range (`signoff sim signoff/column.toml dds_dark_frame --corner ff`, 2026-12-21). The stretch
-row has nothing to judge: over 8.17 ms at 70 C every judged pixel falls below the follower's range,
-which is the dark current's limit on the frame period.
+of its range (`signoff sim signoff/column.toml dds_dark_frame --corner ff`, 2026-12-21). With an exposure
+of 60 rows (0.5 ms) a dark pixel's difference at col_aps is 119 mV, the DDS reads the pixel to -0.37%
+with its zero at -4.4 mV (row dds_gain_exposed_hot), and the steps are decided right at the same
+exposure. The stretch row keeps its whole-frame exposure and has nothing to judge: over
+8.17 ms at 70 C every judged pixel falls below the follower's range. Row static_long_exposed judges the
+same 8.17 ms frame with a 240-row exposure, and no static pixel flags an event at any corner. The
+exposure, the frame length and what a change of exposure costs are in the datasheet's section "Exposure
+and frame length".
 
 The applied thresholds at nominal process, found with real comparisons at the row timing by the model
 bench's threshold search in the same CI run, at two reference levels of pd: deep in the range (about
@@ -118,8 +124,8 @@ first).
 
 | | tt | ss | ff |
 |---|---|---|---|
-| Darker threshold, deep and near | 103.8 and 103.4 mV | 102.0 and 101.5 mV | 111.5 and 108.8 mV |
-| Brighter threshold, deep and near | 92.5 and 92.1 mV | 95.9 and 95.4 mV | 88.9 and 86.7 mV |
+| Darker threshold, deep and near | 103.8 and 103.4 mV | 102.0 and 101.5 mV | 111.5 and 109.1 mV |
+| Brighter threshold, deep and near | 92.5 and 92.1 mV | 95.9 and 95.4 mV | 88.9 and 86.5 mV |
 | Reference level of pd, deep and near | 1.539 and 1.788 V | 1.389 and 1.606 V | 1.266 and 1.540 V |
 
 dVreject is 84 mV, from a follower gain of 0.844 at typical. At ff and 1.62 V with 70 C, detection is
@@ -225,16 +231,18 @@ the run folders of the CI run named above, with the other benches beside them.
 
 | Run | Time |
 |---|---|
-| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 33.5 min (2009 s) on commit 5634b28, 32.8 min (1969 s) on bfc5c7f, 34.0 min (2039 s) on c20840e |
-| Of which: set-up, sizing tables, layout and tests | 1.5 min |
-| Of which: `signoff run signoff/column.toml`, its rows | 24.8 min (1490 s), 182 core-minutes |
-| Of which: its planted faults, after the rows | 7.3 min (436 s), set by half_caps_plate's three steps runs |
-| Threshold bench, 30 mismatch samples at tt, two levels | 105 core-minutes, 3.5 min a sample |
-| Scene bench, 960 sequenced rows, three corners | 42 core-minutes, 13 to 15 min a corner |
-| Model bench, three corners (two threshold searches and block runs) | 14 core-minutes |
-| Steps bench, four corners | 10 core-minutes |
-| DDS bench, three corners | 5 core-minutes |
-| Sequencer flow (`make flow`) | about 2 min |
+| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 33.6 min (2015 s) on commit 92e7a73 |
+| Of which: set-up, sizing tables, layout and tests | 1.8 min |
+| Of which: `signoff run signoff/column.toml`, its rows | 28.7 min (1723 s), 227 core-minutes |
+| Of which: its planted faults, after the rows | 3.1 min (187 s), one steps run and one dds run at ff |
+| Threshold bench, 30 mismatch samples at tt, two levels, 8 runs a sample | 112 core-minutes, 3.7 min a sample |
+| Scene bench, 960 sequenced rows, three corners | 59 core-minutes, 19 to 21 min a corner (13.9 min for tt alone on an idle machine) |
+| Model bench, three corners (two threshold searches and block runs) | 15 core-minutes |
+| Steps bench, seven runs | 20 core-minutes |
+| DDS bench, three corners and the exposed run at ff | 8 core-minutes |
+| Static bench, seven runs | 7 core-minutes |
+| Mode-change benches (`make modes`), four runs at tt, outside CI | 84 core-minutes, 21 min on four cores |
+| Sequencer flow (`make flow`) | about 3 min |
 | Sizing tables (`make tables`) | 1 min |
 | Datasheet curves (`make curves`) | 16 min on a loaded machine, before these changes |
 | Crossing runs (`make crossings`) | 1 min |
@@ -243,7 +251,10 @@ CI is under the 40 minutes it must take and over the 30 that the specification a
 CI runs took 67 to 75 minutes, and 117 minutes on a machine of eight 2 GHz cores, because the scene took
 60 minutes a corner with its closed latches held by a 50 ns step limit and a charge tolerance of
 1e-16 C. The scene now puts a breakpoint 40 ns before every line edge and runs at the kit's default
-charge tolerance with a 100 ns limit. The design failure notes hold the runs that led there.
+charge tolerance with a 100 ns limit. The design failure notes hold the runs that led there. A first CI
+run with the exposure rows (commit fcdf7f6) took 41.7 min (2504 s), with every bench about 30% slower
+beside the others than on the day before, so the planted faults moved to one-corner rows and the mismatch
+searches start at the nominal thresholds.
 
 ## Repository
 

@@ -105,7 +105,7 @@ exactly that of the table above and no row is ever held.
 |---|---|---|---|---|
 | Frame length | 240 to 1023 rows (2 ms to 8.5 ms) | 240 rows | | sequencer testbench (240 and 981 rows) |
 | Exposure | 16 rows to the frame length | the frame length | | sequencer testbench (16, 100, 240 and 500 rows) |
-| Longest exposure that keeps a dark pixel in range at 70 C | ff 1.98 V, tt 1.8 V, ss 1.62 V | | 190, 155 and 120 rows | schematic runs of the dark pixel and the DDS, see below |
+| Longest exposure that keeps a dark pixel in range at 70 C | ff 1.98 V, tt 1.8 V, ss 1.62 V | | 190, 155 and 120 rows | runs of the dark pixel and the DDS on the extracted layout, see below |
 | Longest exposure at each corner's own temperature | tt 27 C, ss 0 C | | the whole frame | model bench (dark fall 5.2 and 0.28 mV a frame) |
 | Threshold shift at the shortest exposure, S = 0.3 V | brighter and darker | | 8.1 and 3.0 mV | formula below, steps run at 16 rows |
 | Cost of an exposure change | | | two blanked frames and a latch reset | sequencer testbench, mode-change bench |
@@ -119,8 +119,10 @@ That top, where a 25 mV step of col_aps still moves dds_out by 2 within 1%, lies
 (tt) and 1.29 V (ss) at 70 C (`signoff sim signoff/column.toml dds_range --corner X --at temp=70`, which
 drives the DDS alone through 40 kOhm and 1 pF). The dark drop over each exposure comes from
 `signoff sim signoff/column.toml dds_dark_frame --corner X --at temp=70 --at exposure=E` on the
-extracted layout. The DDS range sets the limit at every corner. The steps and DDS rows at ff and 70 C use
-60 rows (0.5 ms), where the dark read sits 119 mV below the reset level at col_aps.
+extracted layout (runs of 2026-12-22). The DDS range sets the limit at every corner, and at ss the
+sink's compliance would allow about 218 rows. The case of ff at 1.62 V and 70 C, where col_aps comes
+nearest the compliance, was not run. The steps and DDS rows at ff and 70 C use 60 rows (0.5 ms), where
+a dark pixel's difference at col_aps is 119 mV.
 
 **Thresholds at short exposures.** The photodiode keeps integrating through its own row, from clock 4
 to the strobes and to the end of the auto-zero at clock 37, which stores the reference. A pixel S below
@@ -144,7 +146,7 @@ are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.
 and capacitors low). Min and max are over these corners unless a row says otherwise.
 
 Figures marked CI are from the CI run named in the README (`signoff run signoff/column.toml` on a clean
-clone, commit 5634b28), on the extracted layout.
+clone, commit 92e7a73), on the extracted layout.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -152,28 +154,33 @@ clone, commit 5634b28), on the extracted layout.
 | Temperature | | 0 | 27 | 70 | C | |
 | Column supply current | tt, unchanged scene | | 18.9 | | uA | CI, supply bench |
 | Darker threshold at pd, applied | tt, ss, ff, both levels | 101.5 | 103.8 | 111.5 | mV | CI, the model bench's threshold search |
-| Brighter threshold at pd, applied | tt, ss, ff, both levels | 86.7 | 92.5 | 95.9 | mV | CI, as above |
-| Threshold sigma, darker side | 30 mismatch samples, tt, no trim, deep and near | | 0.48 and 0.48 | | mV | CI, threshold bench |
-| Threshold sigma, brighter side | 30 mismatch samples, tt, no trim, deep and near | | 0.40 and 0.41 | | mV | CI, threshold bench |
+| Brighter threshold at pd, applied | tt, ss, ff, both levels | 86.5 | 92.5 | 95.9 | mV | CI, as above |
+| Threshold sigma, darker side | 30 mismatch samples, tt, no trim, deep and near | | 0.48 and 0.50 | | mV | CI, threshold bench |
+| Threshold sigma, brighter side | 30 mismatch samples, tt, no trim, deep and near | | 0.54 and 0.52 | | mV | CI, threshold bench |
 | 140 mV steps missed, 60 mV steps flagged | every corner, both directions, two levels | | 0 | | steps | CI, steps bench |
 | Vcomp step to latch level | ss, 140 mV step | | | 0.169 | us | CI, steps bench |
 | Events on a static scene | ff, two frames | | | 0 | events | CI, static bench |
+| Events on a static scene, 8.17 ms frame, 240-row exposure | tt, ss, ff at 70 C, two frames | | 0 | 0 | events | CI, static bench |
+| 140 mV steps missed, 60 mV steps flagged, 60-row exposure | ff | | | 0 | steps | CI, steps bench |
+| 140 mV steps missed, 60 mV steps flagged, 16-row exposure | tt | | 0 | | steps | CI, steps bench |
+| DDS gain error from 2, 60-row exposure, from the dark read | ff | | | -0.37 | % | CI, dds bench |
+| DDS zero less vref, 60-row exposure | ff | | | -4.4 | mV | CI, dds bench |
 | DDS gain error from 2 | differences 0 to 0.3 V, read from the pixel | -0.76 | -0.45 | -0.21 | % | CI, dds bench |
 | DDS output at zero difference | read from the pixel | 0.395 | 0.396 | 0.397 | V | CI, dds bench |
 | DDS output | | 0.4 | | 1.0 | V | vref + 2 (Vreset - Vaps) |
-| DDS loop phase margin | worse of the two phases, pixel on col_aps | 81.4 | 82.0 | 82.1 | deg | CI of commit c20840e, stability bench |
+| DDS loop phase margin | worse of the two phases, pixel on col_aps | 81.4 | 82.0 | 82.1 | deg | CI, stability bench |
 | Auto-zero loop phase margin | | 82.8 | 89.7 | 90.8 | deg | CI, stability bench |
 | Precharge error at the end of its clock | from 0.2 V and from vdd | 0.12 | 0.21 | 0.46 | mV | CI, precharge bench (limit 1 mV) |
 
 The thresholds are found at two reference levels of the photodiode, deep in the range (about 0.3 V below
 the dark level) and near the dark level (about 0.05 V below it). They move with the level by 0.4 to
-0.5 mV at tt and ss and by up to 2.7 mV at ff, where the darker threshold is 111.5 mV deep in the range
-and 108.8 mV near the dark level.
+0.5 mV at tt and ss and by up to 2.4 mV at ff, where the darker threshold is 111.5 mV deep in the range
+and 109.1 mV near the dark level.
 
 | Threshold at pd | tt | ss | ff |
 |---|---|---|---|
-| Darker, deep and near | 103.8 and 103.4 mV | 102.0 and 101.5 mV | 111.5 and 108.8 mV |
-| Brighter, deep and near | 92.5 and 92.1 mV | 95.9 and 95.4 mV | 88.9 and 86.7 mV |
+| Darker, deep and near | 103.8 and 103.4 mV | 102.0 and 101.5 mV | 111.5 and 109.1 mV |
+| Brighter, deep and near | 92.5 and 92.1 mV | 95.9 and 95.4 mV | 88.9 and 86.5 mV |
 
 The DDS gain is read from the active pixel through its follower, the sink and the 239 load pixels, with
 the pixel read every row and its photocurrent set so that the differences at col_aps run from 0 to
@@ -199,20 +206,20 @@ estimate, because the comparator is a clocked circuit and ngspice's devices are 
 | Follower gain, 100 mV above the reference level | 0.854 | 0.847 | 0.845 | V/V |
 | vc step as az falls | -1.60 | -0.75 | -2.97 | mV |
 | az's kick into the photodiode | 1.48 | 1.37 | 3.00 | mV |
-| vc change over one frame, to the next precharge | -0.29 | -0.37 | -1.04 | mV |
+| vc change over one frame, to the next precharge | -0.30 | -0.37 | -1.04 | mV |
 | Dark photodiode fall over one frame | 5.2 | 0.28 | 447 | mV |
 | Darker threshold deep in the range, model and column | 104.7 and 103.8 | 103.4 and 102.0 | 112.5 and 111.5 | mV |
 | Brighter threshold deep in the range, model and column | 92.9 and 92.5 | 95.6 and 95.9 | 87.7 and 88.9 | mV |
-| Darker threshold near the dark level, model and column | 103.9 and 103.4 | 102.5 and 101.5 | 111.5 and 108.8 | mV |
-| Brighter threshold near the dark level, model and column | 91.6 and 92.1 | 94.3 and 95.4 | 86.3 and 86.7 | mV |
-| Largest difference, model against column, worse level (limit 5) | 0.84 | 1.36 | 2.65 | mV |
+| Darker threshold near the dark level, model and column | 103.9 and 103.4 | 102.5 and 101.5 | 111.5 and 109.1 | mV |
+| Brighter threshold near the dark level, model and column | 91.6 and 92.1 | 94.3 and 95.4 | 86.3 and 86.5 | mV |
+| Largest difference, model against column, worse level (limit 5) | 0.83 | 1.36 | 2.36 | mV |
 | Frame-to-frame noise at vc, without shot noise, worse level (limit 600) | 358 | 334 | 390 | uV rms |
 
 The thresholds move with the corner because the follower gain, the capacitances at vc and the charge
 that the auto-zero switch leaves on vc move, while dVreject stays at 84 mV. The darker threshold lies
 above the brighter one at every corner because the switch takes charge from vc as it opens. The model
 takes the threshold step's second path into account, through the photodiode's own coupling to vcomp and
-vc, and misses the level dependence at ff: near the dark level it puts the darker threshold 2.6 mV
+vc, and misses the level dependence at ff: near the dark level it puts the darker threshold 2.4 mV
 above the column's.
 
 Each noise term comes from .noise and is printed beside kT/C of the capacitance that it charges. At tt
@@ -223,9 +230,13 @@ threshold line). The reset figure sits below kT/C because the kit's pFET model g
 drain bias about 0.86 of 4kT gds.
 
 Sequencer figures, from its Icarus testbench and the stock OpenROAD flow at the slow and fast Liberty
-corners with a 5% derate: 0 testbench failures over three compared frames, a reset in mid-frame and the
-blanked frames, 0 outputs unknown after reset, 0 routing violations, 47.8 ns setup slack and 0.10 ns hold
-slack at 6 MHz (182 cells on sky130_fd_sc_hd).
+corners with a 5% derate: 0 testbench failures, 0 outputs unknown after reset, 0 routing violations,
+47.7 ns setup slack and 0.10 ns hold slack at 6 MHz (479 cells on sky130_fd_sc_hd, 4800 um2 in a
+120 um die). The testbench checks the default timing against the old one line by line, exposures of 16
+and 240 rows in 240-row frames, 981-row frames with exposures of 100 and 500 rows, changes of exposure
+both ways in mid-frame and during a change's blanking, a frame-length change alone, out-of-range
+settings and a reset in mid-frame. It keeps the hold latches of all 240 rows from the sequencer's own
+pulses and checks that every compared frame's reads both had the set exposure.
 
 ## Curves
 
