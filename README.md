@@ -45,7 +45,7 @@ Two commands do all the set-up on a fresh machine of the project's kind (ngspice
 | `make scene` | Installs the Python package, builds the co-simulated sequencer and simulates the whole column at typical for five frames, then prints the decoded event and DDS output of every frame |
 | `make check` | Installs, draws the layout, runs the measurement tests (pytest), then `signoff run` whole on every configuration in `signoff/`, side by side |
 
-`make scene CORNER=ss` runs another corner. `make modes` runs the mode-change benches (a change of exposure each way, with the active row first and last in the frame, at typical), which take 20 to 25 minutes on four cores and run outside CI. `make layout` writes every cell's GDS to `build/gds/`,
+`make scene CORNER=ss` runs another corner. `make modes` runs the mode-change benches (a change of exposure each way, with the active row first and last in the frame, at typical), which take 21 to 26 minutes on four cores and run outside CI. `make layout` writes every cell's GDS to `build/gds/`,
 `make pictures` redraws the layout pictures in `doc/`, `make crossings` runs each block's shortest bench
 at the crossings of the operating ranges (doc/crossings.md), and `make tables` regenerates the sizing
 tables in `build/tables/`. Sign-off requires the committed copies in `tables/` to equal them, so copy
@@ -241,7 +241,7 @@ the run folders of the CI run named above, with the other benches beside them.
 | Steps bench, seven runs | 20 core-minutes |
 | DDS bench, three corners and the exposed run at ff | 8 core-minutes |
 | Static bench, seven runs | 7 core-minutes |
-| Mode-change benches (`make modes`), four runs at tt, outside CI | 84 core-minutes, 21 min on four cores |
+| Mode-change benches (`make modes`), four runs at tt, outside CI | 84 to 95 core-minutes, 21 to 26 min on four cores |
 | Sequencer flow (`make flow`) | about 3 min |
 | Sizing tables (`make tables`) | 1 min |
 | Datasheet curves (`make curves`) | 16 min on a loaded machine, before these changes |

@@ -351,7 +351,7 @@ compares unlike exposures in the frame where the change takes effect or in the n
 sequencer blanks the strobes in both and pulses latch_rst_n for the first two clocks of the first, which
 clears an event stored before the change. A change of frame length alone compares like exposures and
 blanks nothing. The mode-change benches show this on the extracted layout at tt (`make modes`, four runs
-of 2026-12-22, 21 minutes on four cores): a lit pixel whose level lies 226 to 234 mV apart at 240 and
+of 2026-12-22, 21 to 26 minutes on four cores): a lit pixel whose level lies 226 to 234 mV apart at 240 and
 16 rows, the exposure changed each way right after a frame in which the active pixel read an event, with
 the active row first and last in the frame. In every run the outputs read no event and no strobe in
 either blanked frame, and the first compared frame reads the unchanged pixel as no change.
