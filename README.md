@@ -71,8 +71,9 @@ sequencer rows are its Icarus testbench and reset test and the stock OpenROAD fl
 corner changes, so they are given once. Unless a row says otherwise, the figures are those of the CI
 run of 2026-12-22 on a clean clone of commit 92e7a73 (`.ci/run` with an empty HOME and a read-only
 copy of shared/ beside it, exit 0 in 2015 s), in which `signoff run signoff/column.toml` ended SIGNOFF
-PASS with its five planted faults caught, and every analog configuration ended SIGNOFF PASS. The
-commits after it change documents only.
+PASS with its five planted faults caught, and every analog configuration ended SIGNOFF PASS. CI on
+commit 8681267 (documents and a comment changed) gave the same figures and verdicts, exit 0 in 2193 s.
+The commits after it change documents only.
 
 | Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 70 C) |
 |---|---|---|---|---|
@@ -231,7 +232,7 @@ the run folders of the CI run named above, with the other benches beside them.
 
 | Run | Time |
 |---|---|
-| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 33.6 min (2015 s) on commit 92e7a73 |
+| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 33.6 min (2015 s) on commit 92e7a73, 36.6 min (2193 s) on 8681267 |
 | Of which: set-up, sizing tables, layout and tests | 1.8 min |
 | Of which: `signoff run signoff/column.toml`, its rows | 28.7 min (1723 s), 227 core-minutes |
 | Of which: its planted faults, after the rows | 3.1 min (187 s), one steps run and one dds run at ff |
