@@ -1,6 +1,5 @@
 """DDS bench: the DDS gain read from the active pixel, with photocurrents calibrated at the corner."""
 
-import os
 import sys
 from dataclasses import dataclass
 
@@ -52,27 +51,14 @@ class Framing:
 def framing(environment=None):
     """The frame and exposure of the row's at values, or None for the one-row mode.
 
-    A frame period alone gives an exposure of the whole frame, which need not be a whole number of rows
-    (8.17 ms). An exposure alone has no frame to sit in, because the one-row mode reads its pixel in
-    every row.
+    An exposure alone has no frame to sit in, because the one-row mode reads its pixel in every row.
     """
-    environment = os.environ if environment is None else environment
-    exposure, frame = environment.get("SIGNOFF_EXPOSURE"), environment.get("SIGNOFF_FRAME_PERIOD")
-    if exposure is None and frame is None:
+    frame, exposure, given = simulate.row_framing(environment)
+    if not given:
         return None
-    if frame is None:
+    if "frame_period" not in given:
         raise ValueError("an exposure needs a frame period (frame_period)")
-    frame = float(frame)
-    rows = frame / timing.ROW_S
-    if rows < timing.ROWS - 1e-6:
-        raise ValueError(f"a frame of {frame:g} s is shorter than the {timing.ROWS} rows that it reads")
-    if exposure is None:
-        return Framing(frame, rows)
-    value = float(exposure)
-    if value != round(value) or not timing.EXPOSURE_MIN <= value <= rows + 1e-6:
-        raise ValueError(f"an exposure of {exposure} rows is not a whole number from {timing.EXPOSURE_MIN} "
-                         f"to the frame's {rows:.6g}")
-    return Framing(frame, int(round(value)))
+    return Framing(frame, int(round(exposure)) if "exposure" in given else exposure)
 
 
 def first_guess(plan=PLAN, lit_time=LIT_TIME):

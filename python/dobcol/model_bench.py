@@ -121,11 +121,8 @@ def exposure_from(environment=None):
     The column's thresholds come from the threshold bench, which runs 2 ms frames with no hold, so the
     model is compared only at that framing. Any other stops the bench rather than compare unlike cases.
     """
-    environment = os.environ if environment is None else environment
-    frame = float(environment.get("SIGNOFF_FRAME_PERIOD", timing.FRAME_S))
-    rows = frame / timing.ROW_S
-    exposure = float(environment.get("SIGNOFF_EXPOSURE", rows))
-    if abs(frame - timing.FRAME_S) > 1e-9 or exposure < rows - 1e-6:
+    frame, exposure, _ = simulate.row_framing(environment)
+    if abs(frame - timing.FRAME_S) > 1e-9 or exposure < frame / timing.ROW_S - 1e-6:
         raise ValueError(f"the threshold bench finds the column's thresholds over whole {timing.FRAME_S * 1e3:g} ms "
                          f"frames only, so the model is not judged at a frame of {frame:g} s and an exposure of "
                          f"{exposure:g} rows")

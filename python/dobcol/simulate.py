@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import raw
+from . import raw, timing
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -16,6 +16,34 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
 
 class SimulationError(RuntimeError):
     """A simulation that did not run to its end."""
+
+
+def row_framing(environment=None):
+    """Frame period (s) and exposure (rows) that a row's at values set, and the ones it gave.
+
+    A frame must hold the rows that it reads, and an exposure must be a whole number of rows from the
+    shortest to the frame. A frame period alone means an exposure of the whole frame, which need not be a
+    whole number of rows (8.17 ms).
+    """
+    environment = os.environ if environment is None else environment
+    given = {}
+    for name in ("frame_period", "exposure"):
+        text = environment.get(f"SIGNOFF_{name.upper()}")
+        if text is not None:
+            try:
+                given[name] = float(text)
+            except ValueError:
+                raise ValueError(f"SIGNOFF_{name.upper()} reads {text!r}, not a number") from None
+    frame = given.get("frame_period", timing.FRAME_S)
+    rows = frame / timing.ROW_S
+    if rows < timing.ROWS - 1e-6:
+        raise ValueError(f"a frame of {frame:g} s is shorter than the {timing.ROWS} rows that it reads")
+    exposure = given.get("exposure", rows)
+    if "exposure" in given and (exposure != round(exposure)
+                                or not timing.EXPOSURE_MIN <= exposure <= rows + 1e-6):
+        raise ValueError(f"an exposure of {exposure:g} rows is not a whole number from {timing.EXPOSURE_MIN} "
+                         f"to the frame's {rows:.6g}")
+    return frame, exposure, given
 
 
 def environment_paths():

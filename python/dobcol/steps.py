@@ -1,6 +1,5 @@
 """Steps bench: photodiode steps set to the specification's sizes by calibrated photocurrents."""
 
-import os
 import sys
 
 import numpy as np
@@ -40,22 +39,7 @@ def target_drops(plan=PLAN, base=BASE_DROP):
 
 def row_settings(environment=None):
     """Frame period and exposure (rows) that signoff sets for the run, as deck parameters."""
-    environment = os.environ if environment is None else environment
-    parameters = {}
-    for name in ("frame_period", "exposure"):
-        text = environment.get(f"SIGNOFF_{name.upper()}")
-        if text is not None:
-            try:
-                parameters[name] = float(text)
-            except ValueError:
-                raise ValueError(f"SIGNOFF_{name.upper()} reads {text!r}, not a number") from None
-    frame = parameters.get("frame_period", timing.FRAME_S)
-    if frame <= 0:
-        raise ValueError(f"frame period {frame:.4g} s")
-    exposure, longest = parameters.get("exposure"), frame / timing.ROW_S
-    if exposure is not None and not timing.EXPOSURE_MIN <= exposure <= longest + 1e-6:
-        raise ValueError(f"exposure of {exposure:g} rows lies outside {timing.EXPOSURE_MIN} to {longest:g} rows")
-    return parameters
+    return simulate.row_framing(environment)[2]
 
 
 def exposure_rows(parameters):
