@@ -447,3 +447,11 @@ and the light set for a 16-row exposure (35 pA) ran from time zero, so it had dr
 junction into forward bias over 1.7 ms. The breakpoint sources alone ran to 4 ms without trouble. The
 light now starts at the end of the active row's first reset, and the run goes through. Nothing in the
 sequencer or the column changed.
+
+## Mode-change post counted compared rows as blanked
+
+The first post of the mode-change benches took the blanked frames after reset to run from the active
+row's first select to its third, as the scene's post does. With the active row at 239 that window held
+rows 0 to 238 of frame 2, which compare, and an event read there (a row with no pixel selected) counted
+as a wrong frame. The window now runs from row 0 of frame 0 to row 0 of frame 2, so it holds exactly the
+two blanked frames, and all four runs read 0 errors.
