@@ -72,8 +72,9 @@ corner changes, so they are given once. Unless a row says otherwise, the figures
 run of 2026-12-22 on a clean clone of commit 92e7a73 (`.ci/run` with an empty HOME and a read-only
 copy of shared/ beside it, exit 0 in 2015 s), in which `signoff run signoff/column.toml` ended SIGNOFF
 PASS with its five planted faults caught, and every analog configuration ended SIGNOFF PASS. CI on
-commit 8681267 (documents and a comment changed) gave the same figures and verdicts, exit 0 in 2193 s.
-The commits after it change documents only.
+commit 8681267 (documents and a comment changed) gave the same figures and verdicts, exit 0 in 2193 s,
+and so did CI on commit ab514d5 (one reader of the frame period and exposure for three benches), exit 0
+in 1727 s. The commits after it change documents only.
 
 | Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 70 C) |
 |---|---|---|---|---|
@@ -228,19 +229,19 @@ The slice, 15 um by 396 um, is `doc/slice.png` (`make pictures` draws both).
 ## Run times
 
 CI's time is its wall time on this machine's 8 cores. Core-minutes are each bench's runs added up from
-the run folders of the CI run named above, with the other benches beside them.
+the run folders of the CI run of ab514d5, with the other benches beside them.
 
 | Run | Time |
 |---|---|
-| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 33.6 min (2015 s) on commit 92e7a73, 36.6 min (2193 s) on 8681267 |
-| Of which: set-up, sizing tables, layout and tests | 1.8 min |
-| Of which: `signoff run signoff/column.toml`, its rows | 28.7 min (1723 s), 227 core-minutes |
-| Of which: its planted faults, after the rows | 3.1 min (187 s), one steps run and one dds run at ff |
-| Threshold bench, 30 mismatch samples at tt, two levels, 8 runs a sample | 112 core-minutes, 3.7 min a sample |
-| Scene bench, 960 sequenced rows, three corners | 59 core-minutes, 19 to 21 min a corner (13.9 min for tt alone on an idle machine) |
+| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 28.8 min (1727 s) on commit ab514d5, and 33.6 min (2015 s) on 92e7a73 and 36.6 min (2193 s) on 8681267 with the same benches |
+| Of which: set-up, sizing tables, layout and tests | 1.7 min |
+| Of which: `signoff run signoff/column.toml`, its rows | 24.4 min (1462 s), 195 core-minutes |
+| Of which: its planted faults, after the rows | 2.7 min (163 s), one steps run and one dds run at ff |
+| Threshold bench, 30 mismatch samples at tt, two levels, 8 runs a sample | 96 core-minutes, 3.2 min a sample |
+| Scene bench, 960 sequenced rows, three corners | 46 core-minutes, 14.5 to 16.4 min a corner |
 | Model bench, three corners (two threshold searches and block runs) | 15 core-minutes |
-| Steps bench, seven runs | 20 core-minutes |
-| DDS bench, three corners and the exposed run at ff | 8 core-minutes |
+| Steps bench, seven runs | 18 core-minutes |
+| DDS bench, three corners and the exposed run at ff | 7 core-minutes |
 | Static bench, seven runs | 7 core-minutes |
 | Mode-change benches (`make modes`), four runs at tt, outside CI | 84 to 95 core-minutes, 21 to 26 min on four cores |
 | Sequencer flow (`make flow`) | about 3 min |
@@ -248,7 +249,8 @@ the run folders of the CI run named above, with the other benches beside them.
 | Datasheet curves (`make curves`) | 16 min on a loaded machine, before these changes |
 | Crossing runs (`make crossings`) | 1 min |
 
-CI is under the 40 minutes it must take and over the 30 that the specification aims at. The earlier
+CI took 28.8 to 36.6 minutes in three runs of the same benches on this machine, under the 40 minutes it
+must take, around the 30 that the specification aims at. The earlier
 CI runs took 67 to 75 minutes, and 117 minutes on a machine of eight 2 GHz cores, because the scene took
 60 minutes a corner with its closed latches held by a 50 ns step limit and a charge tolerance of
 1e-16 C. The scene now puts a breakpoint 40 ns before every line edge and runs at the kit's default

@@ -453,5 +453,5 @@ sequencer or the column changed.
 The first post of the mode-change benches took the blanked frames after reset to run from the active
 row's first select to its third, as the scene's post does. With the active row at 239 that window held
 rows 0 to 238 of frame 2, which compare, and an event read there (a row with no pixel selected) counted
-as a wrong frame. The window now runs from row 0 of frame 0 to row 0 of frame 2, so it holds exactly the
-two blanked frames, and all four runs read 0 errors.
+as a wrong frame. The window now runs from row 0 of frame 0 to clock 4 of row 0 of frame 2, so it holds the
+two blanked frames and no compared row, and all four runs read 0 errors.
