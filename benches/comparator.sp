@@ -28,8 +28,8 @@ xbias vdd 0 ibias col_aps vbn vbp vbnc vbpc column_bias
 vrs_source rs_in 0 pwl(0 0 1n {vdd} {50*clk} {vdd} {50*clk+1n} 0 {frame} 0) r=0
 vaz_source az_in 0 pwl(0 0 {31*clk} 0 {31*clk+1n} {vdd} {37*clk} {vdd} {37*clk+1n} 0 {frame} 0) r=0
 vrst_source rst_in 0 pwl(0 {vdd} {39*clk} {vdd} {39*clk+1n} 0 {43*clk} 0 {43*clk+1n} {vdd} {frame} {vdd}) r=0
-vpre_source pre_in 0 pwl(0 0 {4*clk} 0 {4*clk+1n} {vdd} {5*clk} {vdd} {5*clk+1n} 0
-+ {17*clk} 0 {17*clk+1n} {vdd} {18*clk} {vdd} {18*clk+1n} 0 {frame} 0) r=0
+vpre_source pre_in 0 pwl(0 0 {4*clk} 0 {4*clk+1n} {vdd} {7*clk} {vdd} {7*clk+1n} 0
++ {17*clk} 0 {17*clk+1n} {vdd} {20*clk} {vdd} {20*clk+1n} 0 {frame} 0) r=0
 ven_source en_in 0 pwl(0 0 {4*clk} 0 {4*clk+1n} {vdd} {30*clk} {vdd} {30*clk+1n} 0 {frame} 0) r=0
 * strobes close on the falling clock edge, half a clock before pre or cmp_en moves the stage output
 vstbp_source stbp_in 0 pwl(0 0 {14.5*clk} 0 {14.5*clk+1n} {vdd} {16.5*clk} {vdd} {16.5*clk+1n} 0 {frame} 0) r=0
@@ -61,14 +61,14 @@ iphoto pd 0 pwl(0 {light_ref} {44*clk} {light_ref} {44*clk+1u} {light_ref}
 
 * column: active pixel, 239 idle pixels, comparator
 xactive vdd 0 pd rst_n rs az vcomp col_aps col_cmp pixel
-xidle vdd 0 pd_idle load_rst_n 0 0 vcomp col_aps col_cmp pixel m=239
+xidle vdd 0 pd_idle load_rst_n 0 0 vcomp col_aps col_cmp load_rows
 xload vdd 0 col_cmp vbp vbpc comparator_load
 xstage vdd_stage 0 col_cmp pre cmp_en vbp vbpc vbn cmp_out comparator_stage
 xlatch_plus cmp_out stb_p latch_rst_n 0 0 vdd vdd c_plus sky130_fd_sc_hd__dlrtp_1
 xlatch_minus cmp_out stb_m latch_rst_n 0 0 vdd vdd c_minus sky130_fd_sc_hd__dlrtp_1
 
 * The idle pixels are never auto-zeroed here, so their gates start at a typical trip level.
-.ic v(xidle.vc)=0.62
+.ic v(xidle.xrows.vc)=0.62
 
 * stage copy for the static trip point, col_cmp ramped slowly through 1 kOhm
 vtrip_source trip_in 0 pwl(0 0.45 {frame} 0.45 {2*frame} 0.8)

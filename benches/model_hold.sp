@@ -20,7 +20,9 @@ xload vdd vss col_cmp vbp vbpc comparator_load
 xstage vdd vss col_cmp pre cmp_en vbp vbpc vbn cmp_out comparator_stage
 xthreshold vdd vss vcomp_rest vcomp_hi vcomp_lo cmp_hi cmp_lo vcomp threshold_switch
 xheld vdd vss pd_held vdd_drive rs az_twice vcomp col_aps col_cmp pixel
-xidle vdd vss pd_idle idle_rst_n vss vss vcomp col_aps col_cmp pixel m=239
+xidle vdd vss pd_idle idle_rst_n vss vss vcomp col_aps col_cmp load_rows
+.include benches/load_gates.spice
+xgates vss xidle.xrows.vc xstage.replica_drain load_start load_gate_start
 
 * Working pixel in the dark, in a column of its own: reset, auto-zeroed and selected every row, with its
 * photodiode floating as in operation
@@ -50,8 +52,8 @@ let store = frame + row_start
 let before = value_at(v(xheld.vc), store + 36.9*tclk)
 let stored = value_at(v(xheld.vc), store + 37.5*tclk)
 let injection = stored - before
-let held_change = value_at(v(xheld.vc), store + frame + 4.95*tclk) - stored
-let vcomp_change = value_at(v(vcomp), store + frame + 4.95*tclk) - value_at(v(vcomp), store + 37.5*tclk)
+let held_change = value_at(v(xheld.vc), store + frame + 6.95*tclk) - stored
+let vcomp_change = value_at(v(vcomp), store + frame + 6.95*tclk) - value_at(v(vcomp), store + 37.5*tclk)
 echo "injection = $&injection"
 echo "held_change = $&held_change"
 echo "vcomp_change = $&vcomp_change"

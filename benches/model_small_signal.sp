@@ -20,7 +20,7 @@ xbias vdd vss ibias aps vbn vbp vbnc vbpc column_bias
 xload vdd vss cmp vbp vbpc comparator_load
 xstage vdd vss cmp pre cmp_en vbp vbpc vbn out comparator_stage
 xpixel vdd vss pd rst_n rs az vcomp aps cmp vc sf pixel_probe
-xidle vdd vss idle_pd vss vss vdd vcomp aps cmp pixel m=239
+xidle vdd vss idle_pd vss vss vdd vcomp aps cmp load_rows
 .ends model_column
 
 * auto-zero (clocks 31 to 37): row selected, loop closed, stage disabled

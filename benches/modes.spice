@@ -21,6 +21,8 @@ vselect exposure_select 0 pwl(0 {shorten ? 0 : vdd} {first_row + 2.5*frame} {sho
 .include cells/column.spice
 xcol vdd vss ibias vref vcomp_rest vcomp_hi vcomp_lo pd pd_idle rst_n rs az idle_rst_n
 + s cmp_hi cmp_lo pre cmp_en stb_p stb_m latch_rst_n dds_out event polarity c_plus c_minus column
+.include benches/load_gates.spice
+xgates_col vss xcol.xidle.xrows.vc xcol.xstage.replica_drain load_start load_gate_start
 cload_dds dds_out 0 1p
 
 * light, from the end of the active row's first reset, changed at the end of its reset in frame 1

@@ -21,8 +21,8 @@
 vs_in s_in 0 pulse(0 {vdd} {row_start} 1n 1n {38*tclk} {frame})
 vhi_in cmp_hi_in 0 pulse(0 {vdd} {row_start + 4*tclk} 1n 1n {13*tclk} {frame})
 vlo_in cmp_lo_in 0 pulse(0 {vdd} {row_start + 17*tclk} 1n 1n {13*tclk} {frame})
-vpre_high pre_high 0 pulse(0 {vdd} {row_start + 4*tclk} 1n 1n {tclk} {frame})
-vpre_low pre_low 0 pulse(0 {vdd} {row_start + 17*tclk} 1n 1n {tclk} {frame})
+vpre_high pre_high 0 pulse(0 {vdd} {row_start + 4*tclk} 1n 1n {3*tclk} {frame})
+vpre_low pre_low 0 pulse(0 {vdd} {row_start + 17*tclk} 1n 1n {3*tclk} {frame})
 ven_in cmp_en_in 0 pulse(0 {vdd} {row_start + 4*tclk} 1n 1n {26*tclk} {frame})
 vstbp_in stb_p_in 0 pulse(0 {vdd} {row_start + 2*frame + 14.5*tclk} 1n 1n {2*tclk} {frame})
 vstbm_in stb_m_in 0 pulse(0 {vdd} {row_start + 2*frame + 27.5*tclk} 1n 1n {2*tclk} {frame})
@@ -42,12 +42,19 @@ vhold_idle_in hold_idle_n_in 0 pulse({vdd} {hold_low} {row_start + 100*tclk} 1n 
 * on the start and both ends of a pulse's rise but can miss the start of its fall, so each source marks
 * three edges.
 .param lead = 40n
-vbreak_select breakpoints_select 0 pulse(0 1 {row_start - lead} {4*tclk} {0.5*tclk} {0.5*tclk} {frame})
+vbreak_select breakpoints_select 0 pulse(0 1 {row_start - lead} {4*tclk} {1.5*tclk} {1.5*tclk} {frame})
 vbreak_plus breakpoints_plus 0 pulse(0 1 {row_start + 14.5*tclk - lead} {2*tclk} {0.25*tclk} {0.25*tclk} {frame})
-vbreak_minus breakpoints_minus 0 pulse(0 1 {row_start + 18*tclk - lead} {9.5*tclk} {tclk} {tclk} {frame})
+vbreak_minus breakpoints_minus 0 pulse(0 1 {row_start + 20*tclk - lead} {7.5*tclk} {tclk} {tclk} {frame})
 vbreak_zero breakpoints_zero 0 pulse(0 1 {row_start + 30*tclk - lead} {tclk} {3*tclk} {3*tclk} {frame})
 vbreak_reset breakpoints_reset 0 pulse(0 1 {row_start + 38*tclk - lead} {tclk} {2*tclk} {2*tclk} {frame})
 vbreak_idle breakpoints_idle 0 pulse(0 1 {row_start + 50*tclk - 5n - lead} {39*tclk + 5n} {2*tclk} {2*tclk} {frame})
+* corners every half clock while the comparator decides under closed latches
+* A closed kit latch changed state after a quiet step of 266 ns between the end of the precharge and the
+* plus strobe, so the steps inside both comparisons are held to half a clock.
+vbreak_compare breakpoints_compare 0 pwl(0 0 {7.5*tclk} 1 {8*tclk} 0 {8.5*tclk} 1 {9*tclk} 0 {9.5*tclk} 1
++ {10*tclk} 0 {10.5*tclk} 1 {11*tclk} 0 {11.5*tclk} 1 {12*tclk} 0 {12.5*tclk} 1 {13*tclk} 0 {13.5*tclk} 1
++ {14*tclk} 0 {20.5*tclk} 1 {21*tclk} 0 {21.5*tclk} 1 {22*tclk} 0 {22.5*tclk} 1 {23*tclk} 0 {23.5*tclk} 1
++ {24*tclk} 0 {24.5*tclk} 1 {25*tclk} 0 {25.5*tclk} 1 {26*tclk} 0 {26.5*tclk} 1 {27*tclk} 0 {frame} 0) td={row_start} r=0
 * the start of the load row's hold, and both releases
 vbreak_hold breakpoints_hold 0 pulse(0 1 {row_start + 100*tclk - lead} {row} {tclk} {tclk} {frame})
 vbreak_release breakpoints_release 0 pulse(0 1 {release - lead} {row} {0.5*tclk} {0.5*tclk} {frame})

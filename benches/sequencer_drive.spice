@@ -43,8 +43,8 @@ xbuf_idle idle_rst_n_in vss vss vdd_drive vdd_drive idle_rst_n sky130_fd_sc_hd__
 .param first_edge = {line_delay + (2*floor(5u/clock) + 1)*half_clock - 40n}
 * ngspice lands on the start and both ends of a pulse's rise but can miss the start of its fall, so
 * each source marks three edges
-vbreak_select breakpoints_select 0 pulse(0 1 {first_edge} {4*clock} {0.5*clock} {0.5*clock} {row})
+vbreak_select breakpoints_select 0 pulse(0 1 {first_edge} {4*clock} {1.5*clock} {1.5*clock} {row})
 vbreak_plus breakpoints_plus 0 pulse(0 1 {first_edge + 14.5*clock} {2*clock} {0.25*clock} {0.25*clock} {row})
-vbreak_minus breakpoints_minus 0 pulse(0 1 {first_edge + 18*clock} {9.5*clock} {clock} {clock} {row})
+vbreak_minus breakpoints_minus 0 pulse(0 1 {first_edge + 20*clock} {7.5*clock} {clock} {clock} {row})
 vbreak_zero breakpoints_zero 0 pulse(0 1 {first_edge + 30*clock} {clock} {3*clock} {3*clock} {row})
 vbreak_reset breakpoints_reset 0 pulse(0 1 {first_edge + 38*clock} {clock} {2*clock} {2*clock} {row})

@@ -37,12 +37,12 @@ Cload_hold out_hold 0 1p
 rpd pd_source pd 1meg
 vlevel vcomp 0 0.3
 xpixel vdd vss pd vdd vdd vss vcomp aps cmp pixel
-xidle vdd vss idle_pd vdd vss vss vcomp aps cmp pixel m=239
+xidle vdd vss idle_pd vdd vss vss vcomp aps cmp load_rows
 ridle_pd vdd idle_pd 1meg
 xload vdd vss cmp vbp vbpc comparator_load
 vgate gate 0 0.6
 rgate_pixel gate xpixel.vc 1e12
-rgate_idle gate xidle.vc 1e12
+rgate_idle gate xidle.xrows.vc 1e12
 .ends column_line
 
 * The hold-phase inputs float on capacitors and off switches, so their operating
@@ -70,7 +70,7 @@ rcomp_probe vcomp_in vcomp_probe 1k
 xprobed vdd 0 pd_probe vdd vdd vdd vcomp_probe aps_probe cmp_probe vc_return vc_forward pixel_loop_break
 vprobe vc_return vc_forward dc 0 ac 0
 iprobe 0 vc_return dc 0 ac 0
-xidle_probe vdd 0 idle_pd_probe vdd 0 0 vcomp_probe aps_probe cmp_probe pixel m=239
+xidle_probe vdd 0 idle_pd_probe vdd 0 0 vcomp_probe aps_probe cmp_probe load_rows
 ridle_probe vdd idle_pd_probe 1meg
 ibias_probe ibias_probe 0 1u
 xbias_probe vdd 0 ibias_probe aps_probe vbn_probe vbp_probe vbnc_probe vbpc_probe column_bias
@@ -82,7 +82,7 @@ xlatch_probe vdd 0 out_probe 0 0 vdd q_plus_probe q_minus_probe event_probe pola
 rpd_cell pd_in pd_cell 1meg
 rcomp_cell vcomp_in vcomp_cell 1k
 xactive vdd 0 pd_cell vdd vdd vdd vcomp_cell aps_cell cmp_cell pixel
-xidle_cell vdd 0 idle_pd_cell vdd 0 0 vcomp_cell aps_cell cmp_cell pixel m=239
+xidle_cell vdd 0 idle_pd_cell vdd 0 0 vcomp_cell aps_cell cmp_cell load_rows
 ridle_cell vdd idle_pd_cell 1meg
 ibias_cell ibias_cell 0 1u
 xbias_cell vdd 0 ibias_cell aps_cell vbn_cell vbp_cell vbnc_cell vbpc_cell column_bias
@@ -93,8 +93,8 @@ xlatch_cell vdd 0 out_cell 0 0 vdd q_plus_cell q_minus_cell event_cell polarity_
 * The idle gates float in the auto-zero phase, so they are held near a trip level
 * through 1 TOhm to give the operating point something to solve for.
 vidle_gate idle_gate 0 0.6
-ridle_gate_probe idle_gate xidle_probe.vc 1e12
-ridle_gate_cell idle_gate xidle_cell.vc 1e12
+ridle_gate_probe idle_gate xidle_probe.xrows.vc 1e12
+ridle_gate_cell idle_gate xidle_cell.xrows.vc 1e12
 
 .control
 * auto-zero loop first, so its injections are the plots ac2 and ac3

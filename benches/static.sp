@@ -13,6 +13,9 @@ xdark vdd vss ibias vref vcomp_rest vcomp_hi vcomp_lo pd_dark pd_idle_dark rst_n
 xmid vdd vss ibias_mid vref vcomp_rest vcomp_hi vcomp_lo pd_mid pd_idle_mid rst_n rs az idle_rst_n
 + s cmp_hi cmp_lo pre cmp_en stb_p stb_m latch_rst_n dds_mid event_mid polarity_mid c_plus_mid c_minus_mid
 + column
+.include benches/load_gates.spice
+xgates_dark vss xdark.xidle.xrows.vc xdark.xstage.replica_drain load_start load_gate_start
+xgates_mid vss xmid.xidle.xrows.vc xmid.xstage.replica_drain load_start load_gate_start
 cload_dark dds_dark 0 1p
 cload_mid dds_mid 0 1p
 iibias_mid ibias_mid 0 1u

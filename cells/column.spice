@@ -6,7 +6,7 @@
 xpix vdd vss pd rst_n rs az vcomp col_aps col_cmp pixel
 
 * the other 239 rows, idle: row select and auto-zero off
-xidle vdd vss pd_idle idle_rst_n vss vss vcomp col_aps col_cmp pixel m=239
+xidle vdd vss pd_idle idle_rst_n vss vss vcomp col_aps col_cmp load_rows
 
 xbias vdd vss ibias col_aps vbn vbp vbnc vbpc column_bias
 xload vdd vss col_cmp vbp vbpc comparator_load
@@ -15,3 +15,4 @@ xthreshold vdd vss vcomp_rest vcomp_hi vcomp_lo cmp_hi cmp_lo vcomp threshold_sw
 xdds vdd vss col_aps vref s dds_out vbn vbp vbnc vbpc dds
 xlatch vdd vss cmp_out stb_p stb_m latch_rst_n c_plus c_minus event polarity event_latch
 .ends column
+

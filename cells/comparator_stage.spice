@@ -2,8 +2,9 @@
 .subckt comparator_stage vdd vss col_cmp pre cmp_en vbp vbpc vbn cmp_out
 
 * trip level replica, twice the pixel at the same current density
-* The precharge must pull col_cmp (about 0.5 pF) to the trip level within one clock from 0.2 V or from
-* vdd. A quarter-size replica left it 300 mV short, so the replica carries 4 uA for its slew and gm.
+* The precharge must bring col_cmp (about 1.6 pF with its 240 pixels) to the trip level from ground or
+* from vdd. The replica's 4 uA slews it up from ground in about 2.5 clocks, so the sequencer precharges
+* for three; a quarter-size replica left it 300 mV short.
 xreplica_source replica_cascode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.28 as=0.57 pd=2.28 ps=4.57 m=8
 xreplica_cascode vaz vbpc replica_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.57 as=0.28 pd=4.57 ps=2.28 m=8
 * two copies of the pixel access switch in parallel drop what one drops at half the current

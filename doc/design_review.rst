@@ -338,4 +338,9 @@ was built with them.
        after the DDS read.
      - Row dds_gain (the whole frame) and row dds_gain_exposed_hot (60-row exposure at ff), which print
        the DDS zero. The dds bench checks on rst_n that the pixel is free at its read.
-
+   * - R39
+     - Extracted load pixels were counted once, and on the full 1.6 pF col_cmp one precharge clock ended
+       150 mV short.
+     - serious
+     - Load rows included ahead of the cells, and a three-clock precharge.
+     - Rows column_load, precharge_settling and model_agreement.

@@ -45,6 +45,8 @@ module sequencer #(
   localparam clock_t HighStep = clock_t'(4);
   localparam clock_t PlusStrobe = clock_t'(14);
   localparam clock_t LowStep = clock_t'(17);
+  // col_cmp carries 240 pixels (about 1.6 pF), and the replica slews it from ground in about 2.5 clocks
+  localparam clock_t PrechargeClocks = clock_t'(3);
   localparam clock_t MinusStrobe = clock_t'(27);
   localparam clock_t RestStep = clock_t'(30);
   localparam clock_t ZeroStart = clock_t'(31);
@@ -156,7 +158,8 @@ module sequencer #(
       s <= reading_next && next_clock < SampleEnd;
       cmp_hi <= reading_next && next_clock >= HighStep && next_clock < LowStep;
       cmp_lo <= reading_next && next_clock >= LowStep && next_clock < RestStep;
-      pre <= reading_next && (next_clock == HighStep || next_clock == LowStep);
+      pre <= reading_next && ((next_clock >= HighStep && next_clock < HighStep + PrechargeClocks) ||
+                              (next_clock >= LowStep && next_clock < LowStep + PrechargeClocks));
       cmp_en <= reading_next && next_clock >= HighStep && next_clock < RestStep;
 
       // An exposure change clears the latches before the first strobe of the frame

@@ -15,10 +15,12 @@ sys.path.insert(0, str(ROOT / "python"))
 from dobcol.kit import CORNERS, header  # noqa: E402
 
 LOAD_CURRENTS_UA = [1, 2, 4]
-LOAD_CAPACITANCES_PF = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
+# col_cmp carries about 1.6 pF with the 240 pixels of the column
+LOAD_CAPACITANCES_PF = [0.5, 0.8, 1.1, 1.4, 1.7, 2.0]
 INPUT_MV = 16
 CALIBRATION_STEP_MV = 50
 CLOCK_S = 1 / 6e6
+PRECHARGE_CLOCKS = 3
 # A row leaves 13 clocks per comparison; the window is longer so that slow cases still get a time.
 WINDOW_CLOCKS = 24
 CELLS = ["pixel", "comparator_load", "comparator_stage"]
@@ -75,8 +77,8 @@ rpd pd_in pd 1meg
     vcomp = ["0 0.3"]
     for index, sign in enumerate(sequence):
         start = first_step + index * window
-        precharge.append(f"{start:.6e} 0 {start + 1e-9:.6e} {{vdd}} {start + CLOCK_S:.6e} {{vdd}} "
-                         f"{start + CLOCK_S + 1e-9:.6e} 0")
+        end = start + PRECHARGE_CLOCKS * CLOCK_S
+        precharge.append(f"{start:.6e} 0 {start + 1e-9:.6e} {{vdd}} {end:.6e} {{vdd}} {end + 1e-9:.6e} 0")
         level = 0.3 + sign * vcomp_step
         vcomp.append(f"{start:.6e} {vcomp[-1].split()[-1]} {start + 2e-9:.6e} {level:.6f}")
     lines.append(f"vpre pre_in 0 pwl({' '.join(precharge)})\n"

@@ -88,7 +88,7 @@ module sequencer_tb;
       between(at, 0, 38),
       between(at, 4, 17),
       between(at, 17, 30),
-      between(at, 4, 5) || between(at, 17, 18),
+      between(at, 4, 7) || between(at, 17, 20),
       between(at, 4, 30),
       unblanked && between(at, 14.5, 16.5),
       unblanked && between(at, 27.5, 29.5),
@@ -508,7 +508,7 @@ module sequencer_check #(
         blanked_frames == 0 && reading && between(at, 27.5, 29.5),
         blanked_frames == 0 && reading && between(at, 14.5, 16.5),
         reading && between(at, 4, 30),
-        reading && (between(at, 4, 5) || between(at, 17, 18)),
+        reading && (between(at, 4, 7) || between(at, 17, 20)),
         reading && between(at, 17, 30),
         reading && between(at, 4, 17),
         reading && between(at, 0, 38)

@@ -17,8 +17,8 @@ row.
 ## Results
 
 Every figure below is from the extracted layout of its block, with the benches' kit drivers extracted
-from the kit's own layout, in the run `signoff run crossings/crossings.toml` of 2026-12-21 (Gear
-integration, trtol = 1, KLU), on the circuits and benches of commit 5634b28 (SIGNOFF PASS).
+from the kit's own layout, in the run `make crossings` of 2026-12-22 (Gear integration, trtol = 1, KLU,
+SIGNOFF PASS), on the circuits and benches that the README's CI run names.
 
 | Row | Limit | Unit | ss_hot | ff_hot_low_supply | ff_cold_high_supply | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|
@@ -26,14 +26,14 @@ integration, trtol = 1, KLU), on the circuits and benches of commit 5634b28 (SIG
 | load_current (comparator_load) | 1.8 to 2.2 | uA | 1.973 | 1.966 | 1.954 | 1.960 | 1.966 |
 | trip_offset (comparator_stage) | 3 | mV | 0.25 | 0.41 | 0.65 | -0.21 | 0.79 |
 | settling (threshold_switch) | 500 | ns | 130.9 | 102.8 | 74.5 | 100.3 | 94.6 |
-| gain_error (dds) | 2 | % | -0.269 | -0.273 | -0.281 | -0.307 | -0.235 |
+| gain_error (dds) | 2 | % | -0.269 | -0.272 | -0.280 | -0.307 | -0.235 |
 | decode (event_latch) | 0 | bits | 0 | 0 | 0 | 0 | 0 |
 | sink_current (column_bias) | 1.3 to 1.7 | uA | 1.495 | 1.499 | 1.500 | 1.486 | 1.509 |
-| precharge_settling (column) | 1 | mV | 0.32 | 0.15 | 0.31 | 0.26 | 0.40 |
+| precharge_settling (column) | 1 | mV | 0.36 | 0.38 | 0.41 | 0.23 | 0.12 |
 
-Every block row holds at every crossing, and so does the column's precharge_settling. Before the comparator
-load's bias lines were held stiff, the precharge missed its 1 mV by 2.2 to 3.7 mV at these crossings,
-worst at ss and 70 C.
+Every block row holds at every crossing, and so does the column's precharge_settling, which the
+precharge bench measures on the column with all 240 pixels, from where comparisons that read 1 and 0
+left col_cmp, at the end of the sequencer's three-clock precharge.
 
 The closest known case of the plan, ff at 1.62 V and 70 C with a strong signal, is a row of the column's
 own configuration (detect_140_low_supply and reject_60_low_supply). There the steps bench takes its

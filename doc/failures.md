@@ -455,3 +455,62 @@ row's first select to its third, as the scene's post does. With the active row a
 rows 0 to 238 of frame 2, which compare, and an event read there (a row with no pixel selected) counted
 as a wrong frame. The window now runs from row 0 of frame 0 to clock 4 of row 0 of frame 2, so it holds the
 two blanked frames and no compared row, and all four runs read 0 errors.
+
+## Load pixels counted once in the extracted netlists
+
+ngspice applies an instance's m by rewriting the lines of the subcircuit in one pass over the deck, and
+it hands m on to a nested kit subcircuit only where the line carries an m when the pass reaches it. The
+fix of "Load pixels not multiplied" gave every kit device line of the schematic cells `m=1`, but the
+extracted pixel has none, and signoff puts the extracted cells ahead of the column in every deck. So
+m = 239 reached the pixel's wiring capacitors and not its transistors and MIM capacitors, and every column
+bench carried 240 pixels' wiring and two pixels' devices: col_cmp read 1.0 pF at 20 MHz instead of
+1.56 pF, and vcomp and col_aps missed the plates and select devices of 239 rows. The load instance now
+lives in cells/load_rows.spice, which the configurations include ahead of the cells, and every bench
+takes its load pixels from it. Row column_load holds col_cmp to at least 1.4 pF.
+
+## Precharge short on the full column
+
+With all 240 pixels on col_cmp, the 4 uA replica slews the line up from ground at about 2.5 V/us, and one
+clock of precharge left it far below the replica level after a comparison that read 1. The minus
+comparison of a pixel near the darker threshold then starts leaning to 1, so the column flagged darker
+steps several millivolts below the model's threshold and model_agreement missed its 5 mV. The precharge
+bench now lets the pixel itself take col_cmp to where a comparison leaves it (0.03 to 0.04 V after one
+that reads 1, 1.57 to 1.74 V after one that reads 0) and precharges with vcomp at rest, so the pixel
+sinks exactly the load current. Attempts, from ground and from vdd (mV, extracted layout, `signoff sim
+signoff/column.toml precharge --at pre_clocks=N`):
+
+| Precharge | tt | ss | ff |
+|---|---|---|---|
+| one clock | -152.9 / +0.63 | -222.4 / +1.92 | -79.9 / +0.99 |
+| two clocks | +0.18 / +0.37 | -1.53 / +0.12 | +0.55 / +0.57 |
+| three clocks | +0.07 / +0.46 | -0.03 / +0.09 | +0.37 / +0.42 |
+
+These runs held s low. At the crossing of ss, 1.62 V and 70 C that left the DDS's inverting input
+floating at the operating point, which then failed (singular matrix at xdds.inn), so the bench now holds
+s high, as it is through both comparisons of a row.
+
+A one-clock precharge from ground would need some 10 uA in the replica, and the column already takes
+18.9 of its 20 uA at tt. The sequencer therefore holds pre for three clocks (4 to 7 and 17 to 20). This
+spends margin around the replica's slew limit, which is still there: each comparison now has 7.5 clocks
+from the end of its precharge to its strobe instead of 9.5, and a 140 mV step reaches the latch 0.50 us
+after its vcomp step instead of 0.17 us, because the stage output is held low through the precharge.
+
+## Load gates never auto-zeroed in the benches
+
+In the array every row is auto-zeroed in its own slot, so a load pixel's gate sits at or above its
+auto-zero level, its input device conducts, and its access device leaks from col_cmp to a grounded d.
+The benches never auto-zero the load row, and its gates stayed where the operating point left them
+(0.22 V at tt), which hides that leakage at ff. benches/load_gates.spice now copies the replica's gate,
+which runs at the pixel's current density, onto the load gates through a kit switch in the first
+microsecond. With the switch already closed at the operating point, gmin and source stepping failed at
+ss in the steps and threshold benches, so the switch closes at 0.1 us.
+
+## Closed latch changed state in a mismatch sample
+
+In the first full run with the three-clock precharge, sample 25 of the threshold bench at tt stopped in
+its second run: C- changed state at 6022.17 us, clock 13 of frame 3, with stb_m low and D steady at vdd,
+in a 29 ns step that followed quiet steps of 175 and 266 ns after the precharge ended at clock 7. The
+short benches take steps of up to 10 us and have corners only 40 ns before line edges, so nothing held
+the steps inside a comparison. benches/row_drive.spice now puts a corner at every half clock from the
+end of each precharge to its strobe. The failing run then had no latch change with its strobe low, at
+9 365 time points against 8 947.
