@@ -106,7 +106,7 @@ crossings: rtl layout
 	signoff run crossings/crossings.toml
 
 # Whole column at one corner, with the decoded events and DDS outputs of every frame
-scene: setup rtl
+scene: setup rtl layout
 	signoff sim $(CONFIG) scene --corner $(CORNER)
 	@cat build/signoff/column.sim.scene/spec/scene/$(CORNER)/post.log 2>/dev/null || \
 		find build/signoff/column.sim.scene -name 'run.log' -exec tail -n 20 {} \;
