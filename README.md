@@ -15,7 +15,9 @@ layouts. A SystemVerilog row sequencer (`rtl/sequencer.sv`) runs inside ngspice 
 Icarus and drives the column through kit buffers. It gives an array's row drivers the read row's address
 with its select, auto-zero and reset pulses, and the addresses and pulses of each row's reset hold, which
 sets the exposure apart from the frame (16 rows up to a frame of 240 to 1023 rows). One active pixel is
-simulated in a column of 240 rows, and the other 239 pixels are one load instance with m = 239. The
+simulated in a column of 240 rows, and the other 239 pixels are one load instance with m = 239
+(`cells/load_rows.spice`). The configurations include that file ahead of the extracted cells, because
+ngspice multiplies the devices of an extracted cell only where it meets the instance first. The
 co-simulation wrapper (`tb/sequencer_cosim.sv`) decodes their row lines as two row drivers would.
 
 ```
@@ -42,10 +44,10 @@ Two commands do all the set-up on a fresh machine of the project's kind (ngspice
 
 | Command | What it does |
 |---|---|
-| `make scene` | Installs the Python package, builds the co-simulated sequencer and simulates the whole column at typical for five frames, then prints the decoded event and DDS output of every frame |
+| `make scene` | Installs the Python package, builds the co-simulated sequencer, draws the layout and simulates the whole column (extracted) at typical for five frames, then prints the decoded event and DDS output of every frame |
 | `make check` | Installs, draws the layout, runs the measurement tests (pytest), then `signoff run` whole on every configuration in `signoff/`, side by side |
 
-`make scene CORNER=ss` runs another corner. `make modes` runs the mode-change benches (a change of exposure each way, with the active row first and last in the frame, at typical), which take 21 to 26 minutes on four cores and run outside CI. `make layout` writes every cell's GDS to `build/gds/`,
+`make scene CORNER=ss` runs another corner. `make modes` runs the mode-change benches (a change of exposure each way, with the active row first and last in the frame, at typical), which take about 21 minutes on four cores and run outside CI. `make layout` writes every cell's GDS to `build/gds/`,
 `make pictures` redraws the layout pictures in `doc/`, `make crossings` runs each block's shortest bench
 at the crossings of the operating ranges (doc/crossings.md), and `make tables` regenerates the sizing
 tables in `build/tables/`. Sign-off requires the committed copies in `tables/` to equal them, so copy
@@ -63,18 +65,17 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 ## Results
 
-Every figure below comes from the extracted layout: the column's benches simulate the netlists that
-Magic extracts from each block's layout, and the benches' own kit drivers are extracted from the kit's
-layout. The noise row is the model's estimate and the model_agreement row compares the model with the
-column, both with the model's parameters from block runs of the extracted layout at the corner. The
-sequencer rows are its Icarus testbench and reset test and the stock OpenROAD flow, which no analog
-corner changes, so they are given once. Unless a row says otherwise, the figures are those of the CI
-run of 2026-12-22 on a clean clone of commit 92e7a73 (`.ci/run` with an empty HOME and a read-only
-copy of shared/ beside it, exit 0 in 2015 s), in which `signoff run signoff/column.toml` ended SIGNOFF
-PASS with its five planted faults caught, and every analog configuration ended SIGNOFF PASS. CI on
-commit 8681267 (documents and a comment changed) gave the same figures and verdicts, exit 0 in 2193 s,
-and so did CI on commit ab514d5 (one reader of the frame period and exposure for three benches), exit 0
-in 1727 s. The commits after it change documents only.
+Every figure below comes from the extracted layout: the column's benches simulate the netlists that Magic
+extracts from each block's layout, with all 240 pixels of the column on its lines, and the benches' own
+kit drivers are extracted from the kit's layout. The noise row is the model's estimate and the
+model_agreement row compares the model with the column, both with the model's parameters from block runs
+of the extracted layout at the corner. The sequencer rows are its Icarus testbench and reset test and the
+stock OpenROAD flow, which no analog corner changes, so they are given once. Unless a row says otherwise,
+the figures are those of the CI run of 2026-12-22 on a clean clone of commit a7f27cf (`.ci/run` with an
+empty HOME and a read-only copy of shared/ beside it, exit 0 in 1752 s), in which `signoff run
+signoff/column.toml` ended SIGNOFF PASS with its five planted faults caught, and every analog
+configuration ended SIGNOFF PASS. The commits after it change the Makefile's scene target and documents
+only.
 
 | Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 70 C) |
 |---|---|---|---|---|
@@ -83,22 +84,23 @@ in 1727 s. The commits after it change documents only.
 | 60 mV steps flagged (reject_60) | 0 | 0 | 0 | 0 |
 | Same, ff at 1.62 V and 70 C (detect_140_low_supply, reject_60_low_supply) | 0 | | | 0 and 0 |
 | Static scene events (static_fast_hot) | 0 | | | 0 |
-| Vcomp step to latch level, 140 mV (compare_time) | 2 us | | 0.169 us | |
-| Threshold sigma deep in the range, darker and brighter side, 30 samples (threshold_sigma_dark, threshold_sigma_bright) | 10 mV | 0.48 and 0.54 mV | | |
-| Threshold sigma near the dark level, same (threshold_sigma_dark_near, threshold_sigma_bright_near) | 10 mV | 0.50 and 0.52 mV | | |
-| DDS gain error, read from the pixel (dds_gain) | 3% | -0.45% | -0.21% | -0.76% |
-| Column supply current (supply_current) | 20 uA | 18.9 uA | | |
-| DDS loop phase margin, worse phase, pixel on col_aps (dds_stability) | 60 deg | 82.0 deg | 81.4 deg | 82.1 deg |
-| Auto-zero loop phase margin (autozero_stability) | 45 deg | 89.7 deg | 82.8 deg | 90.8 deg |
-| Precharge against the replica level after one clock (precharge_settling) | 1 mV | 0.21 mV | 0.46 mV | 0.12 mV |
-| Frame-to-frame noise at vc, model estimate, worse level (noise) | 600 uV | 358 uV | 334 uV | 390 uV |
-| Referred threshold, model against transistors, worse level (model_agreement) | 5 mV | 0.83 mV | 1.36 mV | 2.36 mV |
+| Vcomp step to latch level, 140 mV, the three-clock precharge included (compare_time) | 2 us | | 0.502 us | |
+| Threshold sigma deep in the range, darker and brighter side, 30 samples (threshold_sigma_dark, threshold_sigma_bright) | 10 mV | 0.70 and 0.72 mV | | |
+| Threshold sigma near the dark level, same (threshold_sigma_dark_near, threshold_sigma_bright_near) | 10 mV | 0.64 and 0.71 mV | | |
+| DDS gain error, read from the pixel (dds_gain) | 3% | -0.38% | -0.53% | -0.34% |
+| Column supply current (supply_current) | 20 uA | 19.0 uA | | |
+| DDS loop phase margin, worse phase, pixel on col_aps (dds_stability) | 60 deg | 81.9 deg | 81.4 deg | 82.1 deg |
+| Auto-zero loop phase margin (autozero_stability) | 45 deg | 89.8 deg | 85.6 deg | 90.4 deg |
+| Precharge against the replica level, from near ground and near vdd after comparisons that read 1 and 0 (precharge_settling) | 1 mV | 0.46 mV | 0.10 mV | 0.43 mV |
+| col_cmp capacitance at 20 MHz, 240 pixels on the line (column_load) | at least 1.4 pF | 1.56 pF | 1.60 pF | 1.51 pF |
+| Frame-to-frame noise at vc, model estimate, worse level (noise) | 600 uV | 352 uV | 328 uV | 383 uV |
+| Referred threshold, model against transistors, worse level (model_agreement) | 5 mV | 0.32 mV | 0.33 mV | 2.35 mV |
 | Sequencer testbench failures (sequencer_bench) | 0 checks | 0 | | |
 | Sequencer outputs unknown after reset (sequencer_reset) | 0 outputs | 0 | | |
 | Sequencer routing and DRC violations (sequencer_routing) | 0 | 0 | | |
-| Sequencer worst setup slack, slow and fast Liberty corners, 5% derate (sequencer_setup) | 0 ns | 47.8 ns | | |
-| Sequencer worst hold slack, same (sequencer_hold) | 0 ns | 0.10 ns | | |
-| DDS gain error, 60-row exposure at 70 C, from the dark read (dds_gain_exposed_hot) | 3% | | | -0.37% |
+| Sequencer worst setup slack, slow and fast Liberty corners, 5% derate (sequencer_setup) | 0 ns | 47.7 ns | | |
+| Sequencer worst hold slack, same (sequencer_hold) | 0 ns | 0.11 ns | | |
+| DDS gain error, 60-row exposure at 70 C, from the dark read (dds_gain_exposed_hot) | 3% | | | -0.35% |
 | 140 mV steps missed and 60 mV steps flagged, 60-row exposure at 70 C (detect_140_exposed_hot, reject_60_exposed_hot) | 0 | | | 0 and 0 |
 | Same, 16-row exposure (detect_140_min_exposure, reject_60_min_exposure) | 0 | 0 and 0 | | |
 | Static scene at 70 C, 8.17 ms frame, 240-row exposure (static_long_exposed) | 0 events | 0 | 0 | 0 |
@@ -108,11 +110,11 @@ The scene reads the right event and polarity in every frame at every corner, wit
 changing state while its strobe is low, and a DDS output within 0.5% of its expected value where the
 difference lies in 0 to 0.3 V. The DDS row reads the active pixel through its follower, the sink and
 the 239 load pixels every row, with photocurrents calibrated onto seven differences from 0 to 0.303 V
-at col_aps (DDS zero 0.396, 0.397 and 0.395 V). At ff and 70 C a whole 2 ms frame saturates the analog
+at col_aps (DDS zero 0.397, 0.397 and 0.396 V). At ff and 70 C a whole 2 ms frame saturates the analog
 readout: a dark photodiode falls 447 mV, col_aps 378 mV, and dds_out reads 1.15 V, above the 1.0 V top
-of its range (`signoff sim signoff/column.toml dds_dark_frame --corner ff`, 2026-12-21). With an exposure
-of 60 rows (0.5 ms) a dark pixel's difference at col_aps is 119 mV, the DDS reads the pixel to -0.37%
-with its zero at -4.4 mV (row dds_gain_exposed_hot), and the steps are decided right at the same
+of its range (`signoff sim signoff/column.toml dds_dark_frame --corner ff`, 2026-12-22). With an exposure
+of 60 rows (0.5 ms) a dark pixel's difference at col_aps is 119 mV, the DDS reads the pixel to -0.35%
+with its zero at -4.1 mV (row dds_gain_exposed_hot), and the steps are decided right at the same
 exposure. The stretch row keeps its whole-frame exposure and has nothing to judge: over
 8.17 ms at 70 C every judged pixel falls below the follower's range. Row static_long_exposed judges the
 same 8.17 ms frame with a 240-row exposure, and no static pixel flags an event at any corner. The
@@ -126,15 +128,16 @@ first).
 
 | | tt | ss | ff |
 |---|---|---|---|
-| Darker threshold, deep and near | 103.8 and 103.4 mV | 102.0 and 101.5 mV | 111.5 and 109.1 mV |
-| Brighter threshold, deep and near | 92.5 and 92.1 mV | 95.9 and 95.4 mV | 88.9 and 86.5 mV |
+| Darker threshold, deep and near | 104.6 and 103.4 mV | 102.7 and 102.2 mV | 112.1 and 108.9 mV |
+| Brighter threshold, deep and near | 93.3 and 92.1 mV | 96.4 and 94.9 mV | 89.6 and 86.9 mV |
 | Reference level of pd, deep and near | 1.539 and 1.788 V | 1.389 and 1.606 V | 1.266 and 1.540 V |
 
 dVreject is 84 mV, from a follower gain of 0.844 at typical. At ff and 1.62 V with 70 C, detection is
 shown for pd from that corner's dark level (1.24 V at the first comparison) down to 275 mV below it,
 where col_aps stays at 0.27 V or more, just above the follower sink's compliance of 0.25 V (steps bench
-at ff and 1.62 V, `signoff sim` on the extracted layout of the pixel before its vcomp line moved,
-2026-12-21, not run again since; the CI run's rows at that corner hold). The
+at ff and 1.62 V, `signoff sim` on an earlier netlist, with the pixel before its vcomp line moved and
+the load pixels' devices counted once, 2026-12-21, not run again since; the CI run's rows at that corner
+hold). The
 dark level at ff and 70 C falls by more than 0.3 V a frame, so at ff the scene's DDS differences lie
 outside 0 to 0.3 V and only its decisions are judged there. The crossing runs are in doc/crossings.md.
 
@@ -178,11 +181,11 @@ capacitance that it charges. With the tt parameters of the deep level in the CI 
 from dobcol import model
 
 pixel = model.Pixel(caps=105.6e-15, ccomp=105.2e-15, c_total=226.8e-15, follower_gain=0.854,
-                    dvreject=0.084, injection=-1.60e-3, kick=1.48e-3, droop=-0.29e-3, frame=2e-3,
-                    slope=153.0, reset_noise=366e-6, follower_noise=269e-6, autozero_noise=224e-6,
-                    level_noise=43e-6, c_photodiode=25.5e-15, c_pd_vcomp=0.085e-15, c_pd_vc=0.213e-15)
-darker, brighter = model.referred_thresholds(pixel)  # 0.1046 V and 0.0929 V at pd
-noise = model.frame_noise(pixel)                     # 353e-6 V rms at vc
+                    dvreject=0.084, injection=-1.65e-3, kick=1.48e-3, droop=-0.17e-3, frame=2e-3,
+                    slope=153.0, reset_noise=366e-6, follower_noise=265e-6, autozero_noise=217e-6,
+                    level_noise=28e-6, c_photodiode=25.5e-15, c_pd_vcomp=0.085e-15, c_pd_vc=0.213e-15)
+darker, brighter = model.referred_thresholds(pixel)  # 0.1045 V and 0.0931 V at pd
+noise = model.frame_noise(pixel)                     # 347e-6 V rms at vc
 ```
 
 The reset term is .noise of the photodiode in the row's reset state, 366 uV at tt, below the 406 uV of
@@ -229,35 +232,39 @@ The slice, 15 um by 396 um, is `doc/slice.png` (`make pictures` draws both).
 ## Run times
 
 CI's time is its wall time on this machine's 8 cores. Core-minutes are each bench's runs added up from
-the run folders of the CI run of ab514d5, with the other benches beside them.
+the run folders of the CI run of a7f27cf, with the other benches beside them; CI's whole work is the CPU
+time (user and system) of `.ci/run` and everything that it started.
 
 | Run | Time |
 |---|---|
-| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 28.8 min (1727 s) on commit ab514d5, and 33.6 min (2015 s) on 92e7a73 and 36.6 min (2193 s) on 8681267 with the same benches |
-| Of which: set-up, sizing tables, layout and tests | 1.7 min |
-| Of which: `signoff run signoff/column.toml`, its rows | 24.4 min (1462 s), 195 core-minutes |
-| Of which: its planted faults, after the rows | 2.7 min (163 s), one steps run and one dds run at ff |
-| Threshold bench, 30 mismatch samples at tt, two levels, 8 runs a sample | 96 core-minutes, 3.2 min a sample |
-| Scene bench, 960 sequenced rows, three corners | 46 core-minutes, 14.5 to 16.4 min a corner |
-| Model bench, three corners (two threshold searches and block runs) | 15 core-minutes |
-| Steps bench, seven runs | 18 core-minutes |
-| DDS bench, three corners and the exposed run at ff | 7 core-minutes |
-| Static bench, seven runs | 7 core-minutes |
-| Mode-change benches (`make modes`), four runs at tt, outside CI | 84 to 95 core-minutes, 21 to 26 min on four cores |
+| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 29.2 min (1752 s) on commit a7f27cf |
+| CI's whole work | 205 core-minutes (202.6 user and 2.3 system) |
+| Of which: set-up, sizing tables, layout and tests | 1.3 min |
+| Of which: `signoff run signoff/column.toml`, its rows | 25.3 min (1519 s), 196 core-minutes |
+| Of which: its planted faults, after the rows | 2.5 min (152 s), one steps run and one dds run at ff |
+| Threshold bench, 30 mismatch samples at tt, two levels, 8 to 10 runs a sample | 102 core-minutes, 3.4 min a sample |
+| Scene bench, 960 sequenced rows, three corners | 40 core-minutes, 12.4 to 14.2 min a corner |
+| Model bench, three corners (two threshold searches and block runs) | 16 core-minutes |
+| Steps bench, six runs | 18 core-minutes |
+| DDS bench, three corners and the exposed run at ff | 8 core-minutes |
+| Static bench, seven runs | 6 core-minutes |
+| Precharge, supply, stability, sequencer and sequencer flow | 7 core-minutes |
+| The README's main command (`make scene`) on a fresh clone | 13.9 min |
+| Mode-change benches (`make modes`), four runs at tt, outside CI | 73 core-minutes, 20.5 min on four cores |
 | Sequencer flow (`make flow`) | about 3 min |
-| Sizing tables (`make tables`) | 1 min |
-| Datasheet curves (`make curves`) | 16 min on a loaded machine, before these changes |
+| Sizing tables (`make tables`) | 1.5 min |
+| Datasheet curves (`make curves`) | 6.9 min beside the crossing runs |
 | Crossing runs (`make crossings`) | 1 min |
 
-CI took 28.8 to 36.6 minutes in three runs of the same benches on this machine, under the 40 minutes it
-must take, around the 30 that the specification aims at. The earlier
-CI runs took 67 to 75 minutes, and 117 minutes on a machine of eight 2 GHz cores, because the scene took
-60 minutes a corner with its closed latches held by a 50 ns step limit and a charge tolerance of
-1e-16 C. The scene now puts a breakpoint 40 ns before every line edge and runs at the kit's default
-charge tolerance with a 100 ns limit. The design failure notes hold the runs that led there. A first CI
-run with the exposure rows (commit fcdf7f6) took 41.7 min (2504 s), with every bench about 30% slower
-beside the others than on the day before, so the planted faults moved to one-corner rows and the mismatch
-searches start at the nominal thresholds.
+CI took 29.2 minutes, under the 40 minutes it must take and near the 30 that the specification aims at.
+Its whole work, 205 core-minutes, is over the 200 core-minutes that the project allows, so on a
+machine of two cores CI would come close to its 120-minute stop. The threshold bench's mismatch
+samples take half of it, and most of them need four runs a level (the design failure notes). The
+earlier CI runs took 67 to 75 minutes, and 117 minutes on a machine of eight
+2 GHz cores, because the scene took 60 minutes a corner with its closed latches held by a 50 ns step
+limit and a charge tolerance of 1e-16 C. The scene now puts a breakpoint 40 ns before every line edge
+and runs at the kit's default charge tolerance with a 100 ns limit. The design failure notes hold the
+runs that led there.
 
 ## Repository
 

@@ -76,9 +76,9 @@ clock edge, so each latch has closed half a clock (83 ns) before the edge that m
 | Clock | Lines | Action |
 |---|---|---|
 | 0 | rs, s rise | pixel selected, DDS samples col_aps |
-| 4 | cmp_hi, pre (one clock), cmp_en | vcomp to vcomp_hi, col_cmp precharged |
+| 4 | cmp_hi, pre (three clocks), cmp_en | vcomp to vcomp_hi, col_cmp precharged to clock 7 |
 | 14.5 to 16.5 | stb_p | C+ latched |
-| 17 | cmp_lo, pre (one clock) | vcomp to vcomp_lo |
+| 17 | cmp_lo, pre (three clocks) | vcomp to vcomp_lo, col_cmp precharged to clock 20 |
 | 27.5 to 29.5 | stb_m | C- latched, event and polarity valid |
 | 30 | cmp_lo, cmp_en fall | vcomp back to rest |
 | 31 to 37 | az | auto-zero, this frame stored on vc |
@@ -105,38 +105,39 @@ exactly that of the table above and no row is ever held.
 |---|---|---|---|---|
 | Frame length | 240 to 1023 rows (2 ms to 8.5 ms) | 240 rows | | sequencer testbench (240 and 981 rows) |
 | Exposure | 16 rows to the frame length | the frame length | | sequencer testbench (16, 100, 240 and 500 rows) |
-| Longest exposure that keeps a dark pixel in range at 70 C | ff 1.98 V, tt 1.8 V, ss 1.62 V | | 190, 155 and 120 rows | runs of the dark pixel and the DDS on the extracted layout, see below |
+| Longest exposure that keeps a dark pixel in range at 70 C | ff 1.98 V, tt 1.8 V, ss 1.62 V | | 189, 153 and 118 rows | runs of the dark pixel and the DDS on the extracted layout, see below |
 | Longest exposure at each corner's own temperature | tt 27 C, ss 0 C | | the whole frame | model bench (dark fall 5.2 and 0.28 mV a frame) |
 | Threshold shift at the shortest exposure, S = 0.3 V | brighter and darker | | 8.1 and 3.0 mV | formula below, steps run at 16 rows |
 | Cost of an exposure change | | | two blanked frames and a latch reset | sequencer testbench, mode-change bench |
 | Cost of a frame-length change alone | | | none | sequencer testbench |
-| Column supply current, 240-row frame | tt | | 18.9 uA | CI, supply bench |
+| Column supply current, 240-row frame | tt | | 19.0 uA | CI, supply bench |
 | Column supply current, 981-row frame | tt | | 16.1 uA | supply and idle runs, see below |
 
 **Dark pixel at 70 C.** A dark pixel stays in range while col_aps stays above the sink's 0.25 V and its
 DDS output, with 0.3 V of signal on top of the dark drop, stays below the top of the DDS's linear range.
 That top, where a 25 mV step of col_aps still moves dds_out by 2 within 1%, lies at 1.64 V (ff), 1.44 V
 (tt) and 1.29 V (ss) at 70 C (`signoff sim signoff/column.toml dds_range --corner X --at temp=70`, which
-drives the DDS alone through 40 kOhm and 1 pF). The dark drop over each exposure comes from
-`signoff sim signoff/column.toml dds_dark_frame --corner X --at temp=70 --at exposure=E` on the
-extracted layout (runs of 2026-12-22). The DDS range sets the limit at every corner, and at ss the
-sink's compliance would allow about 218 rows. The case of ff at 1.62 V and 70 C, where col_aps comes
-nearest the compliance, was not run. The steps and DDS rows at ff and 70 C use 60 rows (0.5 ms), where
-a dark pixel's difference at col_aps is 119 mV.
+drives the DDS alone through 40 kOhm and 1 pF). The dark drop over each exposure comes from `signoff sim
+signoff/column.toml dds_dark_frame --corner X --at temp=70 --at exposure=E` on the extracted layout with
+all 240 pixels (runs of 2026-12-22 at 190 rows at ff, 155 at tt and 120 at ss, whose col_aps falls of
+321, 222 and 146 mV are scaled linearly to the top of the range). The DDS range sets the limit at every
+corner, and at ss the sink's compliance would allow about 200 rows by the same scaling. The case of ff at
+1.62 V and 70 C, where col_aps comes nearest the compliance, was not run. The steps and DDS rows at ff
+and 70 C use 60 rows (0.5 ms), where a dark pixel's difference at col_aps is 119 mV.
 
 **Thresholds at short exposures.** The photodiode keeps integrating through its own row, from clock 4
 to the strobes and to the end of the auto-zero at clock 37, which stores the reference. A pixel S below
 its reset level at clock 4 after an exposure of E rows therefore moves the brighter threshold by about
 S x 20.5 / (50E - 39) and the darker one by S x 7.5 / (50E - 39), which is why the exposure has a
 minimum of 16 rows. The model takes its signal slope from the exposure in the same way. The steps run at
-16 rows and tt (row detect_140_min_exposure) measures the shift at pd as 4.4 mV on the brighter side and
--0.3 mV on the darker side at S = 0.23 V. pd also moves with the row's line edges, by -0.6 mV and
--2.1 mV at the whole frame, and without that part the run gives 5.0 and 1.8 mV against 5.8 and 2.1 mV
+16 rows and tt (row detect_140_min_exposure) measures the shift at pd as 4.6 mV on the brighter side and
+-0.1 mV on the darker side at S = 0.23 V. pd also moves with the row's line edges, by -0.9 mV and
+-2.1 mV at the whole frame, and without that part the run gives 5.4 and 2.0 mV against 5.8 and 2.1 mV
 from the formula.
 
 **Supply current in each mode.** An idle row slot draws 15.2 uA at tt, the column's bias alone
-(`signoff sim signoff/column.toml supply_idle --corner tt`), so a 981-row frame averages
-(240 x 18.86 + 741 x 15.20) / 981 = 16.1 uA. The hold adds only the photocurrent through the reset
+(`signoff sim signoff/column.toml supply_idle --corner tt`, 2026-12-22), so a 981-row frame averages
+(240 x 18.98 + 741 x 15.20) / 981 = 16.1 uA. The hold adds only the photocurrent through the reset
 device, a few pA, which the run cannot resolve.
 
 ## Electrical characteristics
@@ -146,48 +147,49 @@ are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.
 and capacitors low). Min and max are over these corners unless a row says otherwise.
 
 Figures marked CI are from the CI run named in the README (`signoff run signoff/column.toml` on a clean
-clone, commit 92e7a73), on the extracted layout.
+clone, commit a7f27cf), on the extracted layout with all 240 pixels of the column on its lines.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Supply | | 1.62 | 1.8 | 1.98 | V | |
 | Temperature | | 0 | 27 | 70 | C | |
-| Column supply current | tt, unchanged scene | | 18.9 | | uA | CI, supply bench |
-| Darker threshold at pd, applied | tt, ss, ff, both levels | 101.5 | 103.8 | 111.5 | mV | CI, the model bench's threshold search |
-| Brighter threshold at pd, applied | tt, ss, ff, both levels | 86.5 | 92.5 | 95.9 | mV | CI, as above |
-| Threshold sigma, darker side | 30 mismatch samples, tt, no trim, deep and near | | 0.48 and 0.50 | | mV | CI, threshold bench |
-| Threshold sigma, brighter side | 30 mismatch samples, tt, no trim, deep and near | | 0.54 and 0.52 | | mV | CI, threshold bench |
+| Column supply current | tt, unchanged scene | | 19.0 | | uA | CI, supply bench |
+| Darker threshold at pd, applied | tt, ss, ff, both levels | 102.2 | 104.6 | 112.1 | mV | CI, the model bench's threshold search |
+| Brighter threshold at pd, applied | tt, ss, ff, both levels | 86.9 | 93.3 | 96.4 | mV | CI, as above |
+| Threshold sigma, darker side | 30 mismatch samples, tt, no trim, deep and near | | 0.70 and 0.64 | | mV | CI, threshold bench |
+| Threshold sigma, brighter side | 30 mismatch samples, tt, no trim, deep and near | | 0.72 and 0.71 | | mV | CI, threshold bench |
 | 140 mV steps missed, 60 mV steps flagged | every corner, both directions, two levels | | 0 | | steps | CI, steps bench |
-| Vcomp step to latch level | ss, 140 mV step | | | 0.169 | us | CI, steps bench |
+| Vcomp step to latch level | ss, 140 mV step, the three-clock precharge included | | | 0.502 | us | CI, steps bench |
 | Events on a static scene | ff, two frames | | | 0 | events | CI, static bench |
 | Events on a static scene, 8.17 ms frame, 240-row exposure | tt, ss, ff at 70 C, two frames | | 0 | 0 | events | CI, static bench |
 | 140 mV steps missed, 60 mV steps flagged, 60-row exposure | ff | | | 0 | steps | CI, steps bench |
 | 140 mV steps missed, 60 mV steps flagged, 16-row exposure | tt | | 0 | | steps | CI, steps bench |
-| DDS gain error from 2, 60-row exposure, from the dark read | ff | | | -0.37 | % | CI, dds bench |
-| DDS zero less vref, 60-row exposure | ff | | | -4.4 | mV | CI, dds bench |
-| DDS gain error from 2 | differences 0 to 0.3 V, read from the pixel | -0.76 | -0.45 | -0.21 | % | CI, dds bench |
-| DDS output at zero difference | read from the pixel | 0.395 | 0.396 | 0.397 | V | CI, dds bench |
+| DDS gain error from 2, 60-row exposure, from the dark read | ff | | | -0.35 | % | CI, dds bench |
+| DDS zero less vref, 60-row exposure | ff | | | -4.1 | mV | CI, dds bench |
+| DDS gain error from 2 | differences 0 to 0.3 V, read from the pixel | -0.53 | -0.38 | -0.34 | % | CI, dds bench |
+| DDS output at zero difference | read from the pixel | 0.396 | 0.397 | 0.397 | V | CI, dds bench |
 | DDS output | | 0.4 | | 1.0 | V | vref + 2 (Vreset - Vaps) |
-| DDS loop phase margin | worse of the two phases, pixel on col_aps | 81.4 | 82.0 | 82.1 | deg | CI, stability bench |
-| Auto-zero loop phase margin | | 82.8 | 89.7 | 90.8 | deg | CI, stability bench |
-| Precharge error at the end of its clock | from 0.2 V and from vdd | 0.12 | 0.21 | 0.46 | mV | CI, precharge bench (limit 1 mV) |
+| DDS loop phase margin | worse of the two phases, pixel on col_aps | 81.4 | 81.9 | 82.1 | deg | CI, stability bench |
+| Auto-zero loop phase margin | | 85.6 | 89.8 | 90.4 | deg | CI, stability bench |
+| Precharge error at the end of its three clocks | from near ground and near vdd, after comparisons that read 1 and 0 | 0.10 | 0.46 | 0.46 | mV | CI, precharge bench (limit 1 mV) |
+| col_cmp capacitance | 20 MHz, 240 pixels on the line | 1.51 | 1.56 | 1.60 | pF | CI, precharge bench (at least 1.4 pF) |
 
 The thresholds are found at two reference levels of the photodiode, deep in the range (about 0.3 V below
-the dark level) and near the dark level (about 0.05 V below it). They move with the level by 0.4 to
-0.5 mV at tt and ss and by up to 2.4 mV at ff, where the darker threshold is 111.5 mV deep in the range
-and 109.1 mV near the dark level.
+the dark level) and near the dark level (about 0.05 V below it). They move with the level by 0.5 to
+1.5 mV at tt and ss and by up to 3.2 mV at ff, where the darker threshold is 112.1 mV deep in the range
+and 108.9 mV near the dark level.
 
 | Threshold at pd | tt | ss | ff |
 |---|---|---|---|
-| Darker, deep and near | 103.8 and 103.4 mV | 102.0 and 101.5 mV | 111.5 and 109.1 mV |
-| Brighter, deep and near | 92.5 and 92.1 mV | 95.9 and 95.4 mV | 88.9 and 86.5 mV |
+| Darker, deep and near | 104.6 and 103.4 mV | 102.7 and 102.2 mV | 112.1 and 108.9 mV |
+| Brighter, deep and near | 93.3 and 92.1 mV | 96.4 and 94.9 mV | 89.6 and 86.9 mV |
 
 The DDS gain is read from the active pixel through its follower, the sink and the 239 load pixels, with
 the pixel read every row and its photocurrent set so that the differences at col_aps run from 0 to
 0.3 V. At ff and 70 C the dark current alone takes the analog readout out of its range in a whole 2 ms
 frame: a dark photodiode falls 447 mV, col_aps 378 mV, and dds_out reads 1.15 V, above the 1.0 V top of
 the DDS output (`signoff sim signoff/column.toml dds_dark_frame --corner ff`, extracted layout,
-2026-12-21). So at 70 C on a fast die every pixel's analog value saturates, while the change
+2026-12-22). So at 70 C on a fast die every pixel's analog value saturates, while the change
 detection, which compares a pixel with itself one frame later, keeps working.
 
 The model figures are from the same CI run. The model bench reads its parameters from block runs of the extracted layout at each corner: AC runs at
@@ -204,34 +206,34 @@ estimate, because the comparator is a clocked circuit and ngspice's devices are 
 | Photodiode to vcomp and to vc, from the extracted pixel | 0.085 and 0.215 | 0.085 and 0.215 | 0.085 and 0.215 | fF |
 | Threshold step's share at vc by way of the photodiode, against Ccomp's | 0.62 | 0.54 | 0.67 | % |
 | Follower gain, 100 mV above the reference level | 0.854 | 0.847 | 0.845 | V/V |
-| vc step as az falls | -1.60 | -0.75 | -2.97 | mV |
-| az's kick into the photodiode | 1.48 | 1.37 | 3.00 | mV |
-| vc change over one frame, to the next precharge | -0.30 | -0.37 | -1.04 | mV |
+| vc step as az falls | -1.65 | -0.78 | -3.04 | mV |
+| az's kick into the photodiode | 1.48 | 1.36 | 3.00 | mV |
+| vc change over one frame, to the next precharge | -0.17 | -0.17 | -0.90 | mV |
 | Dark photodiode fall over one frame | 5.2 | 0.28 | 447 | mV |
-| Darker threshold deep in the range, model and column | 104.7 and 103.8 | 103.4 and 102.0 | 112.5 and 111.5 | mV |
-| Brighter threshold deep in the range, model and column | 92.9 and 92.5 | 95.6 and 95.9 | 87.7 and 88.9 | mV |
-| Darker threshold near the dark level, model and column | 103.9 and 103.4 | 102.5 and 101.5 | 111.5 and 109.1 | mV |
-| Brighter threshold near the dark level, model and column | 91.6 and 92.1 | 94.3 and 95.4 | 86.3 and 86.5 | mV |
-| Largest difference, model against column, worse level (limit 5) | 0.83 | 1.36 | 2.36 | mV |
-| Frame-to-frame noise at vc, without shot noise, worse level (limit 600) | 358 | 334 | 390 | uV rms |
+| Darker threshold deep in the range, model and column | 104.4 and 104.6 | 102.9 and 102.7 | 112.3 and 112.1 | mV |
+| Brighter threshold deep in the range, model and column | 93.1 and 93.3 | 96.1 and 96.4 | 87.9 and 89.6 | mV |
+| Darker threshold near the dark level, model and column | 103.7 and 103.4 | 102.1 and 102.2 | 111.3 and 108.9 | mV |
+| Brighter threshold near the dark level, model and column | 91.8 and 92.1 | 94.7 and 94.9 | 86.4 and 86.9 | mV |
+| Largest difference, model against column, worse level (limit 5) | 0.32 | 0.33 | 2.35 | mV |
+| Frame-to-frame noise at vc, without shot noise, worse level (limit 600) | 352 | 328 | 383 | uV rms |
 
 The thresholds move with the corner because the follower gain, the capacitances at vc and the charge
 that the auto-zero switch leaves on vc move, while dVreject stays at 84 mV. The darker threshold lies
 above the brighter one at every corner because the switch takes charge from vc as it opens. The model
 takes the threshold step's second path into account, through the photodiode's own coupling to vcomp and
-vc, and misses the level dependence at ff: near the dark level it puts the darker threshold 2.4 mV
+vc, and misses the level dependence at ff: near the dark level it puts the darker threshold 2.3 mV
 above the column's.
 
 Each noise term comes from .noise and is printed beside kT/C of the capacitance that it charges. At tt
 (deep level) the noise splits into the photodiode's reset (206 uV at vc, from 366 uV at pd against
-406 uV of kT/C on its 25.1 fF in reset), the follower (177 uV), the auto-zero with its loop (224 uV,
-against 135 uV of kT/C alone) and the threshold levels (28 uV, against 44 uV of kT/C on the 2.15 pF
-threshold line). The reset figure sits below kT/C because the kit's pFET model gives a channel at zero
+406 uV of kT/C on its 25.1 fF in reset), the follower (175 uV), the auto-zero with its loop (217 uV,
+against 135 uV of kT/C alone) and the threshold levels (28 uV, against 26 uV of kT/C on the 5.91 pF
+threshold line, which carries the Ccomp plates of all 240 pixels). The reset figure sits below kT/C because the kit's pFET model gives a channel at zero
 drain bias about 0.86 of 4kT gds.
 
 Sequencer figures, from its Icarus testbench and the stock OpenROAD flow at the slow and fast Liberty
 corners with a 5% derate: 0 testbench failures, 0 outputs unknown after reset, 0 routing violations,
-47.7 ns setup slack and 0.10 ns hold slack at 6 MHz (479 cells on sky130_fd_sc_hd, 4800 um2 in a
+47.7 ns setup slack and 0.11 ns hold slack at 6 MHz (525 cells on sky130_fd_sc_hd, 4940 um2 in a
 120 um die). The testbench checks the default timing against the old one line by line, exposures of 16
 and 240 rows in 240-row frames, 981-row frames with exposures of 100 and 500 rows, changes of exposure
 both ways in mid-frame and during a change's blanking, a frame-length change alone, out-of-range
@@ -242,7 +244,8 @@ pulses and checks that every compared frame's reads both had the set exposure.
 
 The curves come from `make curves`, which runs `signoff run curves/curves.toml` on the extracted layout
 at the three corners and the five crossings of the ranges, and draws them with curves/plot.py (run of
-2026-12-21 on the circuits of commit 5634b28, SIGNOFF PASS). doc/curves.csv holds the plotted numbers.
+2026-12-22 on the circuits and benches of commit a7f27cf, SIGNOFF PASS, 6.9 minutes beside the
+crossing runs). doc/curves.csv holds the plotted numbers.
 
 ![DDS transfer](dds_transfer.png)
 
@@ -253,20 +256,22 @@ the DDS from the pixel. Its gain from the 0 V point is 1.9954 (tt), 1.9968 (ss) 
 
 ![Applied thresholds](thresholds.png)
 
-The applied thresholds deep in the range, found with real comparisons at the row timing, stay between
-102 and 112 mV on the darker side and between 89 and 96 mV on the brighter side over the corners and
-the crossings.
+The applied thresholds deep in the range, found with real comparisons at the row timing on the column
+with all 240 pixels, lie between 102.3 and 112.5 mV on the darker side and between 89.9 and 96.3 mV on
+the brighter side over the corners and the crossings. This run's search starts from fixed guesses, so
+its figures at the corners differ from the model bench's in the table above by up to 0.4 mV, within the
+1 mV resolution of either search.
 
 | Corner | Supply | Temperature | Darker | Brighter |
 |---|---|---|---|---|
-| tt | 1.8 V | 27 C | 103.8 mV | 92.6 mV |
-| ss | 1.62 V | 0 C | 102.0 mV | 95.9 mV |
-| ff | 1.98 V | 70 C | 111.5 mV | 88.9 mV |
-| ss | 1.62 V | 70 C | 106.5 mV | 95.6 mV |
-| ff | 1.62 V | 70 C | 109.5 mV | 94.9 mV |
-| ff | 1.98 V | 0 C | 105.2 mV | 90.3 mV |
-| ss, resistors and capacitors low | 1.62 V | 0 C | 102.7 mV | 95.3 mV |
-| ff, resistors and capacitors high | 1.98 V | 70 C | 109.9 mV | 91.7 mV |
+| tt | 1.8 V | 27 C | 104.4 mV | 93.7 mV |
+| ss | 1.62 V | 0 C | 102.3 mV | 96.3 mV |
+| ff | 1.98 V | 70 C | 112.5 mV | 89.9 mV |
+| ss | 1.62 V | 70 C | 107.1 mV | 96.3 mV |
+| ff | 1.62 V | 70 C | 109.6 mV | 95.5 mV |
+| ff | 1.98 V | 0 C | 106.0 mV | 90.8 mV |
+| ss, resistors and capacitors low | 1.62 V | 0 C | 103.0 mV | 95.6 mV |
+| ff, resistors and capacitors high | 1.98 V | 70 C | 110.1 mV | 92.4 mV |
 
 ![Dark level and droop](dark_and_droop.png)
 
@@ -324,9 +329,10 @@ would leak more than vc can afford.
 
 **Comparator gain.** The original comparator has 50 dB of gain and drives the column line itself, which
 the paper names as its main speed limit (Section IV, Limitations and Scalability). Here the in-pixel
-device works in weak inversion into a cascoded pMOS load, col_cmp is precharged to the auto-zero level
-from a replica before each comparison, and a gain stage in the column decides on a swing of some 30 mV,
-so a 140 mV step reaches the latch within 0.2 us at ss.
+device works in weak inversion into a cascoded pMOS load, col_cmp (1.6 pF with its 240 pixels) is
+precharged to the auto-zero level from a replica for three clocks before each comparison, and a gain
+stage in the column decides on a swing of some 30 mV, so a 140 mV step reaches the latch as the
+precharge ends, 0.50 us after its vcomp step at ss.
 
 **Shorter frame.** The frame is 2 ms, against 33 ms in the original. At 70 C the dark current moves a
 dark photodiode by hundreds of millivolts in a frame (table above), so a frame much longer than 2 ms
@@ -347,19 +353,20 @@ frame is compared against a frame from the new level and reads correctly.
 
 **Two blanked frames after a change of exposure.** A new exposure takes effect at the next frame start,
 but the rows below it were released in the frame before, still on the old value. Every pixel then
-compares unlike exposures in the frame where the change takes effect or in the next one, so the
-sequencer blanks the strobes in both and pulses latch_rst_n for the first two clocks of the first, which
-clears an event stored before the change. A change of frame length alone compares like exposures and
-blanks nothing. The mode-change benches show this on the extracted layout at tt (`make modes`, four runs
-of 2026-12-22, 21 to 26 minutes on four cores): a lit pixel whose level lies 226 to 234 mV apart at 240 and
-16 rows, the exposure changed each way right after a frame in which the active pixel read an event, with
-the active row first and last in the frame. In every run the outputs read no event and no strobe in
-either blanked frame, and the first compared frame reads the unchanged pixel as no change.
+compares unlike exposures in the frame where the change takes effect or in the next one, so the sequencer
+blanks the strobes in both and pulses latch_rst_n for the first two clocks of the first, which clears an
+event stored before the change. A change of frame length alone compares like exposures and blanks
+nothing. The mode-change benches show this on the extracted layout at tt (`make modes`, four runs of
+2026-12-22 on the column with all 240 pixels, 20.5 minutes on four cores): a lit pixel whose level lies
+225 to 234 mV apart at 240 and 16 rows, the exposure changed each way right after a frame in which the
+active pixel read an event, with the active row first and last in the frame. In every run the outputs
+read no event and no strobe in either blanked frame, and the first compared frame reads the unchanged
+pixel as no change.
 
 **Dark current limits the exposure when hot.** At ff, 1.98 V and 70 C a dark photodiode falls by about
 450 mV in a whole 2 ms frame, and over a whole 8.17 ms frame it falls below the follower's range, where
 the pixel can no longer see. With an exposure set apart from the frame, the column works at 70 C with
-an exposure of up to 190 rows at ff (the table in "Exposure and frame length"), and a frame of 8.17 ms
+an exposure of up to 189 rows at ff (the table in "Exposure and frame length"), and a frame of 8.17 ms
 with a 240-row exposure holds a static scene with no event at tt, ss and ff (row static_long_exposed).
 
 **Signal range at the low supply when hot.** At ff, 1.62 V and 70 C detection is shown for photodiode
@@ -368,7 +375,8 @@ just above the sink's compliance of 0.25 V.
 
 ## Not met
 
-Every row of the column is met. The stretch row static_long_hot (no event on a static scene at 70 C
+Every row of the column is met in the CI run named in the README, on the column with all 240 pixels
+counted in every bench. The stretch row static_long_hot (no event on a static scene at 70 C
 with an 8.17 ms frame) keeps its whole-frame exposure and has nothing to judge, because over that frame
 every judged pixel falls below the follower's range at 70 C, so it stays printed as not measured. The
 row static_long_exposed judges what it was meant to judge, vc held over the 8.17 ms frame, with a

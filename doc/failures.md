@@ -514,3 +514,14 @@ short benches take steps of up to 10 us and have corners only 40 ns before line 
 the steps inside a comparison. benches/row_drive.spice now puts a corner at every half clock from the
 end of each precharge to its strobe. The failing run then had no latch change with its strobe low, at
 9 365 time points against 8 947.
+
+## CI over its core-minute budget
+
+The CI run of commit a7f27cf took 29.2 minutes on 8 cores but 205 core-minutes of CPU time, over the
+project's 200. The threshold bench's 30 mismatch samples took 102 of them (96 in the CI run of ab514d5,
+on the light load and without the half-clock corners), and 24 of the 30 needed eight runs, four a level.
+A sample's first run lands about 1.5 mV below its request, because the photocurrents of that run come
+from a guessed photodiode capacitance (25 fF), so the bracket takes one run more than a first run on its
+aim would. A guess of 25.5 fF, the photodiode in the comparison at tt, was tried on three samples: 7, 7
+and 9 runs against 8, 8 and 8, with the deep reference level 6 mV lower. It was not kept, and the budget
+stays missed.
