@@ -15,4 +15,3 @@ xthreshold vdd vss vcomp_rest vcomp_hi vcomp_lo cmp_hi cmp_lo vcomp threshold_sw
 xdds vdd vss col_aps vref s dds_out vbn vbp vbnc vbpc dds
 xlatch vdd vss cmp_out stb_p stb_m latch_rst_n c_plus c_minus event polarity event_latch
 .ends column
-

@@ -4,7 +4,7 @@
 * trip level replica, twice the pixel at the same current density
 * The precharge must bring col_cmp (about 1.6 pF with its 240 pixels) to the trip level from ground or
 * from vdd. The replica's 4 uA slews it up from ground in about 2.5 clocks, so the sequencer precharges
-* for three; a quarter-size replica left it 300 mV short.
+* for three. A quarter-size replica left it 300 mV short.
 xreplica_source replica_cascode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.28 as=0.57 pd=2.28 ps=4.57 m=8
 xreplica_cascode vaz vbpc replica_cascode vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.57 as=0.28 pd=4.57 ps=2.28 m=8
 * two copies of the pixel access switch in parallel drop what one drops at half the current

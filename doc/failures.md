@@ -498,7 +498,8 @@ after its vcomp step instead of 0.17 us, because the stage output is held low th
 ## Load gates never auto-zeroed in the benches
 
 In the array every row is auto-zeroed in its own slot, so a load pixel's gate sits at or above its
-auto-zero level, its input device conducts, and its access device leaks from col_cmp to a grounded d.
+auto-zero level, its input device conducts and holds d near ground, and its access device leaks from
+col_cmp into d.
 The benches never auto-zero the load row, and its gates stayed where the operating point left them
 (0.22 V at tt), which hides that leakage at ff. benches/load_gates.spice now copies the replica's gate,
 which runs at the pixel's current density, onto the load gates through a kit switch in the first
@@ -525,3 +526,10 @@ from a guessed photodiode capacitance (25 fF), so the bracket takes one run more
 aim would. A guess of 25.5 fF, the photodiode in the comparison at tt, was tried on three samples: 7, 7
 and 9 runs against 8, 8 and 8, with the deep reference level 6 mV lower. It was not kept, and the budget
 stays missed.
+
+## Scene target failed on a fresh clone
+
+`make scene` in a fresh clone stopped at once with "layout of pixel: there is no file
+build/gds/pixel.gds", because the target built the sequencer but not the layout whose extracted
+netlists the scene simulates. It now depends on the layout target, and a fresh clone ran it in 13.9
+minutes with 0 wrong frames.
