@@ -74,8 +74,9 @@ stock OpenROAD flow, which no analog corner changes, so they are given once. Unl
 the figures are those of the CI run of 2026-12-22 on a clean clone of commit a7f27cf (`.ci/run` with an
 empty HOME and a read-only copy of shared/ beside it, exit 0 in 1752 s), in which `signoff run
 signoff/column.toml` ended SIGNOFF PASS with its five planted faults caught, and every analog
-configuration ended SIGNOFF PASS. The commits after it change the Makefile's scene target and documents
-only, and CI on commit dd06506 gave the same figures and verdicts, exit 0 in 1802 s.
+configuration ended SIGNOFF PASS. The commits after it change the Makefile's scene target, documents and
+comments only, and CI on commits dd06506 and a52143a gave the same figures and verdicts, exit 0 in 1802 s
+and 1766 s.
 
 | Row | Limit | tt (1.8 V, 27 C) | ss (1.62 V, 0 C) | ff (1.98 V, 70 C) |
 |---|---|---|---|---|
@@ -237,8 +238,8 @@ time (user and system) of `.ci/run` and everything that it started.
 
 | Run | Time |
 |---|---|
-| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 29.2 min (1752 s) on commit a7f27cf, and 30.0 min (1802 s) on dd06506 with the same benches |
-| CI's whole work | 205 core-minutes (202.6 user and 2.3 system) on a7f27cf, 209 on dd06506 |
+| CI (`.ci/run`), whole, on a clean clone with an empty HOME | 29.2 min (1752 s) on commit a7f27cf, 30.0 min (1802 s) on dd06506 and 29.4 min (1766 s) on a52143a with the same benches |
+| CI's whole work | 205 core-minutes (202.6 user and 2.3 system) on a7f27cf, 209 on dd06506 and 206 on a52143a |
 | Of which: set-up, sizing tables, layout and tests | 1.3 min |
 | Of which: `signoff run signoff/column.toml`, its rows | 25.3 min (1519 s), 196 core-minutes |
 | Of which: its planted faults, after the rows | 2.5 min (152 s), one steps run and one dds run at ff |
@@ -256,8 +257,8 @@ time (user and system) of `.ci/run` and everything that it started.
 | Datasheet curves (`make curves`) | 6.9 min beside the crossing runs |
 | Crossing runs (`make crossings`) | 1 min |
 
-CI took 29.2 and 30.0 minutes, under the 40 minutes it must take and near the 30 that the specification
-aims at. Its whole work, 205 and 209 core-minutes, is over the 200 core-minutes that the project allows, so on a
+CI took 29.2 to 30.0 minutes, under the 40 minutes it must take and near the 30 that the specification
+aims at. Its whole work, 205 to 209 core-minutes, is over the 200 core-minutes that the project allows, so on a
 machine of two cores CI would come close to its 120-minute stop. The threshold bench's mismatch
 samples take half of it, and most of them need four runs a level (the design failure notes). The
 earlier CI runs took 67 to 75 minutes, and 117 minutes on a machine of eight
